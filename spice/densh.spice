@@ -1,8 +1,8 @@
 * densh: sample-and-hold channel
 
-.subckt densh vin vref ibias out tbus az smp rst rd tm vdd vddl vss
+.subckt densh vin bus vref ibias out tbus az smp rst rd tm vdd vddl vss
 xcore vin bus vref ibias az smp rst rd vbn vbp vbpc vdd vddl vss densh_core
-xbuffer bus out vbn vbp vbpc vdd vss densh_buffer
+xbuffer bus out out vbn vbp vbpc vdd vss densh_buffer
 xtestmux out tbus tm vdd vddl vss densh_testmux
 
 * wire loads from the core edge to the buffer and the pad ring

@@ -1,0 +1,28 @@
+* channel between its bench source and its loads
+
+.param vdd=3.3 vddl=1.2 vref=0.9
+
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+vvref vref 0 {vref}
+ibench vdd ibias dc 10u
+
+* mux source and its parasitic
+rsource source vin 1k
+cin vin 0 1p
+
+xdut vin bus vref ibias out tbus az smp rst rd tm vdd vddl 0 densh
+
+* mux bus, adc input and test bus
+cp bus 0 1p
+cadc out 0 2p
+ctest tbus 0 10p
+
+* phase drivers on the logic supply
+xdrive_az az az_logic vddl 0 sg13g2_buf_1
+xdrive_smp smp smp_logic vddl 0 sg13g2_buf_1
+xdrive_rst rst rst_logic vddl 0 sg13g2_buf_1
+xdrive_rd rd rd_logic vddl 0 sg13g2_buf_1
+xdrive_tm tm tm_logic vddl 0 sg13g2_buf_1
+
+.include ../spice/densh.spice

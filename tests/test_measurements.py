@@ -1,0 +1,57 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+
+EXPECTED = {
+    "channel_known": {"worst_error_mv": 5.0},
+    "channel_swapped": {"worst_error_mv": 5.0},
+    "linearity_known": {"gain_error_pct": 0.4, "inl_mv": 0.342857, "pedestal_mv": 3.05714},
+    "mismatch_pass": {"pass": 1.0, "gain_error_pct": 0.2, "pedestal_mv": 6.0},
+    "mismatch_fail": {"pass": 0.0, "gain_error_pct": 0.6},
+    "settling_known": {"error_mv": 0.7, "error_up_mv": 0.3, "error_down_mv": 0.7},
+    "settling_swapped": {"error_mv": 0.7, "error_up_mv": 0.7, "error_down_mv": 0.3},
+    "droop_known": {"droop_mv": 3.0, "droop_low_mv": 1.0, "droop_high_mv": 3.0},
+    "droop_swapped": {"droop_mv": 3.0, "droop_low_mv": 3.0, "droop_high_mv": 1.0},
+    "power_known": {"power_mw": 0.45},
+}
+
+MISSING = {
+    "channel_missing": ["worst_error_mv"],
+    "linearity_missing": ["gain_error_pct", "inl_mv", "pedestal_mv"],
+    "droop_missing": ["droop_mv"],
+}
+
+
+def figures(case):
+    done = subprocess.run(["ngspice", "-b", f"{case}.cir"], cwd=CASES, capture_output=True, text=True, timeout=120)
+    found = {}
+    for name, value in re.findall(r"(?m)^([a-z_]+) = (\S+)\s*$", done.stdout):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            found[name] = math.nan
+    return found
+
+
+@pytest.mark.parametrize("case", sorted(EXPECTED))
+def test_known_answer(case):
+    found = figures(case)
+    for name, value in EXPECTED[case].items():
+        assert name in found, f"{case} printed no {name}"
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=1e-4), f"{case}: {name}"
+
+
+@pytest.mark.parametrize("case", sorted(MISSING))
+def test_missing_input_fails(case):
+    found = figures(case)
+    for name in MISSING[case]:
+        assert name in found and math.isnan(found[name]), f"{case} printed a number for {name}"
+
+
+def test_every_case_is_used():
+    assert {path.stem for path in CASES.glob("*.cir")} == set(EXPECTED) | set(MISSING)
