@@ -4,7 +4,7 @@ SEQ_SOURCES := rtl/densh_seq_cosim.sv rtl/densh_seq.sv
 COSIM := $(BUILD)/seq/densh_seq_cosim.so
 CONFIG := signoff/densh.toml
 
-.PHONY: all cosim lint channel plain-hold clean
+.PHONY: all cosim lint test channel technique clean
 
 all: lint cosim
 
@@ -22,3 +22,17 @@ cosim: $(COSIM)
 
 clean:
 	rm -rf $(BUILD)
+
+test:
+	python3 -m pytest -q tests
+
+# the technique: the same linearity bench on the Miller hold and on a plain 4 pF hold
+technique: cosim
+	signoff sim $(CONFIG) linearity --corner tt --out $(BUILD)/sim/technique_miller
+	signoff sim $(CONFIG) plain_hold --corner tt --out $(BUILD)/sim/technique_plain
+	python3 tools/plot_technique.py $(BUILD)/sim/technique_miller/spec/linearity/tt/run.log \
+	  $(BUILD)/sim/technique_plain/spec/plain_hold/tt/run.log doc/held_error_tt.png "make technique"
+
+# main job: the channel at tt, held values against inputs
+channel: cosim
+	signoff sim $(CONFIG) channel --corner tt --out $(BUILD)/sim/channel

@@ -1,4 +1,4 @@
-* channel between its bench source and its loads
+* bench source, loads and phase drivers around the channel
 
 .param vdd=3.3 vddl=1.2 vref=0.9
 
@@ -10,8 +10,6 @@ ibench vdd ibias dc 10u
 * mux source and its parasitic
 rsource source vin 1k
 cin vin 0 1p
-
-xdut vin bus vref ibias out tbus az smp rst rd tm vdd vddl 0 densh
 
 * mux bus, adc input and test bus
 cp bus 0 1p
@@ -25,4 +23,5 @@ xdrive_rst rst rst_logic vddl 0 sg13g2_buf_1
 xdrive_rd rd rd_logic vddl 0 sg13g2_buf_1
 xdrive_tm tm tm_logic vddl 0 sg13g2_buf_1
 
-.include ../spice/densh.spice
+* nodes that no switch defines at the operating point, where every phase is still low
+.ic v(xdut.xcore.x)={vref} v(xdut.xcore.y)=1.5 v(bus)={vref}

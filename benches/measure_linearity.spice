@@ -19,6 +19,8 @@ foreach period 1 2 3 4 5 6 7
   end
   let sampled_$period = sampled
   let held_$period = held
+  echo "sampled_$period = $&sampled"
+  echo "held_$period = $&held"
   let count = count + 1
   let sum_x = sum_x + sampled
   let sum_y = sum_y + held

@@ -1,5 +1,7 @@
 densh mismatch sample at three inputs
 
+xdut vin bus vref ibias out tbus az smp rst rd tm vdd vddl 0 densh
+.include ../spice/densh.spice
 .include channel_fixture.spice
 .include sequencer_fixture.spice
 

@@ -1,5 +1,7 @@
 densh settling after 1.2 V steps up and down
 
+xdut vin bus vref ibias out tbus az smp rst rd tm vdd vddl 0 densh
+.include ../spice/densh.spice
 .include channel_fixture.spice
 
 * phases as the sequencer makes them, but with two holds stretched to 2 us

@@ -1,0 +1,145 @@
+* buffer_ac: loop gain of the output buffer in unity-gain feedback
+
+.include ../spice/densh_buffer.spice
+.include ../spice/densh_testmux.spice
+.include ../spice/densh_lvlshift.spice
+.include ../spice/densh_bias.spice
+
+.param vddl=1.2 vref=0.9 vdd=3.3
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* bias
+ibias vdd ibias 10u
+xbias ibias vbn vbnc vbp vbpc vdd 0 densh_bias
+
+* test mux select, held high
+vtm tm_in 0 {vddl}
+xtm tm tm_in vddl 0 sg13g2_buf_1
+
+* inputs
+vin1 in1 0 0.3
+vin2 in2 0 0.9
+vin3 in3 0 1.5
+
+* loop broken at inm by series voltage injection
+* load copies, 2 pF ADC load and the out wire
+xload1 in1 inm_load1 out_load1 vbn vbp vbpc vdd 0 densh_buffer
+vinj_load1 inm_load1 out_load1 dc 0 ac 1
+cadc_load1 out_load1 0 2p
+xwire_load1 out_load1 0 cparasitic c=25f
+
+vbuf vdd vdd_buf 0
+xload2 in2 inm_load2 out_load2 vbn vbp vbpc vdd_buf 0 densh_buffer
+vinj_load2 inm_load2 out_load2 dc 0 ac 1
+cadc_load2 out_load2 0 2p
+xwire_load2 out_load2 0 cparasitic c=25f
+
+xload3 in3 inm_load3 out_load3 vbn vbp vbpc vdd 0 densh_buffer
+vinj_load3 inm_load3 out_load3 dc 0 ac 1
+cadc_load3 out_load3 0 2p
+xwire_load3 out_load3 0 cparasitic c=25f
+
+* bus copies, test mux closed onto 10 pF
+xbus1 in1 inm_bus1 out_bus1 vbn vbp vbpc vdd 0 densh_buffer
+vinj_bus1 inm_bus1 out_bus1 dc 0 ac 1
+cadc_bus1 out_bus1 0 2p
+xwire_bus1 out_bus1 0 cparasitic c=25f
+xmux1 out_bus1 tbus1 tm vdd vddl 0 densh_testmux
+ctbus1 tbus1 0 10p
+xwire_tbus1 tbus1 0 cparasitic c=20f
+
+xbus2 in2 inm_bus2 out_bus2 vbn vbp vbpc vdd 0 densh_buffer
+vinj_bus2 inm_bus2 out_bus2 dc 0 ac 1
+cadc_bus2 out_bus2 0 2p
+xwire_bus2 out_bus2 0 cparasitic c=25f
+xmux2 out_bus2 tbus2 tm vdd vddl 0 densh_testmux
+ctbus2 tbus2 0 10p
+xwire_tbus2 tbus2 0 cparasitic c=20f
+
+xbus3 in3 inm_bus3 out_bus3 vbn vbp vbpc vdd 0 densh_buffer
+vinj_bus3 inm_bus3 out_bus3 dc 0 ac 1
+cadc_bus3 out_bus3 0 2p
+xwire_bus3 out_bus3 0 cparasitic c=25f
+xmux3 out_bus3 tbus3 tm vdd vddl 0 densh_testmux
+ctbus3 tbus3 0 10p
+xwire_tbus3 tbus3 0 cparasitic c=20f
+
+* common-mode copies
+* 1 MH and 1 F close the loop at dc only, so inm follows cm above a few mHz and both inputs move together
+vcm cm 0 dc 0 ac 1
+vin_cm1 in_cm1 in1 dc 0 ac 1
+vin_cm2 in_cm2 in2 dc 0 ac 1
+vin_cm3 in_cm3 in3 dc 0 ac 1
+
+xcm1 in_cm1 inm_cm1 out_cm1 vbn vbp vbpc vdd 0 densh_buffer
+lcm1 out_cm1 inm_cm1 1meg
+ccm1 inm_cm1 cm 1
+cadc_cm1 out_cm1 0 2p
+
+xcm2 in_cm2 inm_cm2 out_cm2 vbn vbp vbpc vdd 0 densh_buffer
+lcm2 out_cm2 inm_cm2 1meg
+ccm2 inm_cm2 cm 1
+cadc_cm2 out_cm2 0 2p
+
+xcm3 in_cm3 inm_cm3 out_cm3 vbn vbp vbpc vdd 0 densh_buffer
+lcm3 out_cm3 inm_cm3 1meg
+ccm3 inm_cm3 cm 1
+cadc_cm3 out_cm3 0 2p
+
+.control
+save out_load1 inm_load1 out_load2 inm_load2 out_load3 inm_load3 out_bus1 inm_bus1 out_bus2 inm_bus2 out_bus3 inm_bus3 out_cm1 out_cm2 out_cm3 vbuf#branch
+
+op
+let buf_ua = i(vbuf) * 1e6
+echo "buf_ua = $&buf_ua"
+
+ac dec 40 1 1g
+
+let pm_loads = vector(3)
+let pm_buses = vector(3)
+let ugf_loads = vector(3)
+let gains = vector(3)
+let cmrrs = vector(3)
+
+foreach k 1 2 3
+  let t_load$k = -v(out_load$k) / v(inm_load$k)
+  let db_load$k = db(t_load$k)
+  let ph_load$k = 180 / pi * cph(t_load$k)
+  meas ac ugf_load$k when db_load$k=0
+  meas ac phase_load$k find ph_load$k at=ugf_load$k
+  meas ac gain$k find db_load$k at=1
+
+  let t_bus$k = -v(out_bus$k) / v(inm_bus$k)
+  let db_bus$k = db(t_bus$k)
+  let ph_bus$k = 180 / pi * cph(t_bus$k)
+  meas ac ugf_bus$k when db_bus$k=0
+  meas ac phase_bus$k find ph_bus$k at=ugf_bus$k
+
+  let db_cm$k = db(v(out_cm$k))
+  meas ac common$k find db_cm$k at=1
+
+  let index = $k - 1
+  let pm_loads[index] = 180 + phase_load$k
+  let pm_buses[index] = 180 + phase_bus$k
+  let ugf_loads[index] = ugf_load$k / 1e6
+  let gains[index] = gain$k
+  let cmrrs[index] = gain$k - common$k
+end
+
+* worst of the three inputs
+let pm_load = vecmin(pm_loads)
+let pm_bus = vecmin(pm_buses)
+let ugf_load = vecmin(ugf_loads)
+let gain = vecmin(gains)
+let cmrr = vecmin(cmrrs)
+
+echo "pm_load_deg = $&pm_load"
+echo "pm_bus_deg = $&pm_bus"
+echo "ugf_load_mhz = $&ugf_load"
+echo "gain_db = $&gain"
+echo "cmrr_db = $&cmrr"
+.endc
+
+.end
