@@ -24,10 +24,12 @@ clean:
 	rm -rf $(BUILD)
 
 test:
+	python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
 # the technique: the same linearity bench on the Miller hold and on a plain 4 pF hold
 technique: cosim
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 	signoff sim $(CONFIG) linearity --corner tt --out $(BUILD)/sim/technique_miller
 	signoff sim $(CONFIG) plain_hold --corner tt --out $(BUILD)/sim/technique_plain
 	python3 tools/plot_technique.py $(BUILD)/sim/technique_miller/spec/linearity/tt/run.log \

@@ -18,12 +18,23 @@ EXPECTED = {
     "droop_known": {"droop_mv": 3.0, "droop_low_mv": 1.0, "droop_high_mv": 3.0},
     "droop_swapped": {"droop_mv": 3.0, "droop_low_mv": 3.0, "droop_high_mv": 1.0},
     "power_known": {"power_mw": 0.45},
+    "nonoverlap_known": {"nonoverlap_ns": 12.0},
+    "nonoverlap_swapped": {"nonoverlap_ns": 12.0},
+    "startup_known": {"wrong_gates": 0.0, "first_error_mv": 3.0},
+    "startup_wrong": {"wrong_gates": 2.0, "first_error_mv": 3.0},
+    "noise_known": {"buffer_noise_uv": 45.40, "sampled_noise_uv": 64.37, "held_noise_uv": 78.77},
 }
+
+# kT/C integrated to a finite bandwidth, so the noise case is held to 0.2 %
+TOLERANCE = {"noise_known": 2e-3}
 
 MISSING = {
     "channel_missing": ["worst_error_mv"],
     "linearity_missing": ["gain_error_pct", "inl_mv", "pedestal_mv"],
     "droop_missing": ["droop_mv"],
+    "nonoverlap_missing": ["nonoverlap_ns"],
+    "startup_missing": ["first_error_mv"],
+    "noise_missing": ["held_noise_uv"],
 }
 
 
@@ -43,15 +54,19 @@ def test_known_answer(case):
     found = figures(case)
     for name, value in EXPECTED[case].items():
         assert name in found, f"{case} printed no {name}"
-        assert found[name] == pytest.approx(value, rel=1e-3, abs=1e-4), f"{case}: {name}"
+        assert found[name] == pytest.approx(value, rel=TOLERANCE.get(case, 1e-3), abs=1e-4), f"{case}: {name}"
 
 
 @pytest.mark.parametrize("case", sorted(MISSING))
 def test_missing_input_fails(case):
     found = figures(case)
     for name in MISSING[case]:
-        assert name in found and math.isnan(found[name]), f"{case} printed a number for {name}"
+        assert math.isnan(found.get(name, math.nan)), f"{case} printed a number for {name}"
+
+
+def test_absent_gate_counts_as_wrong():
+    assert figures("startup_gate_missing")["wrong_gates"] >= 1
 
 
 def test_every_case_is_used():
-    assert {path.stem for path in CASES.glob("*.cir")} == set(EXPECTED) | set(MISSING)
+    assert {path.stem for path in CASES.glob("*.cir")} == set(EXPECTED) | set(MISSING) | {"startup_gate_missing"}

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed by working concrete cases through it before any circuit existed, and again by a second reading of the plan against the specification. Each case below held for the plan. The table gives the failing case, its severity, the fix and the run that now covers it. A case marked open stays in ``signoff/pending`` until its run exists.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Observe mode, perfect channel at 1.5 V. The bus floats at the old held value from rd opening until rst closes, so a meter average over the whole hold reads 1.575 V, and a buffer offset reads as droop.
+     - serious
+     - tm closes 250 ns into the hold and opens with rd, so the test bus carries only the settled output. The test routine works from the window times (0.469 us and 16.49 us) and solves for the held value and the droop rate.
+     - The sequencer makes the window (``rtl/densh_seq.sv``). The test routine and its tests are open (``dcmeter_routine``).
+   * - DR-2
+     - fast_hot, 1.5 V input. With 1.8 pF of Csh2, z moves 0.35 V in hold plus the open-loop drift and leaves the amplifier's high-gain window.
+     - serious
+     - Csh2 is 12 units (3 pF), which fills the 4 x 4 array and cuts the excursion to 0.23 V. The amplifier budget is 66 dB over trip +/- 0.3 V, az injection at most 2 mV and half a clock from az to smp opening.
+     - Linearity bench at every corner, fast_hot included (rows gain_error and inl). The amp_dc bench sweeps gain against z at each corner (own row amp_gain_window, open at fast_hot).
+   * - DR-3
+     - slow_cold, 1.2 V step. With the amplifier as a 27 kOhm diode, 28 mV of the step is left when az opens, and the loop does not remove it.
+     - serious
+     - Track lasts 406.25 ns. The amplifier may take 60 uA and should be a diode of at most 2.5 kOhm at slow_cold.
+     - Settling bench at every corner with steps up and down (row settling). The diode figure is own row amp_diode, open at 5.3 kOhm while the settling row is met.
+   * - DR-4
+     - Normal mode, observe asserted while ready is high. If tm followed at once, the 2 pF output would share with the 10 pF test bus while the ADC converts.
+     - moderate
+     - observe and test are registered at the start of a period, and ready stays low for the first period after a mode change or reset release.
+     - The sequencer logic. The sequencer testbench and a mode-change sample in the channel bench are open (``mode_change_sample``).
+   * - DR-5
+     - vdd at 3.3 V with vddl at 0. Both pull-downs of every level shifter are off, the latches float and half of each transmission gate conducts from vin to vref.
+     - moderate
+     - Each level shifter has a weak pull that opens its switch without vddl. In reset the switches are in track with rd and tm open.
+     - Startup bench at every corner (rows startup and startup_order), switches bench (off_leak_na).
+   * - DR-6
+     - fast_hot, end of hold. kT/C on Csh1 is 78 uV at 398 K, not 65 uV, and the hold amplifier adds noise, so the total exceeds 120 uV.
+     - moderate (stretch row)
+     - The noise budget is set at fast_hot: kT/C 78 uV, hold amplifier 50 uV, buffer 60 uV.
+     - Noise bench at every corner (stretch row noise). The buffer misses its 60 uV share and the estimate leaves out the hold amplifier (``noise_stretch``).
+   * - DR-7
+     - Between smp opening and rd closing the Miller loop drives only parasitics, so a margin shown with rd closed says nothing about this state.
+     - moderate
+     - The hold-loop bench takes the worse margin of the two states.
+     - hold_loop bench at every corner (row hold_loop_pm).
+   * - DR-8
+     - The power budget's items summed to 0.67 mW, not 0.64 mW, and the level shifters take nearer 25 uW.
+     - minor
+     - The budget was corrected to 0.75 mW.
+     - Power bench (row power).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - The bus is reset to vref in every track, so each hold starts from the same place. A settling bench that compares the first hold after a step with a hold three periods later cancels the unfinished hold transient, which is linear in the input and so also hides in the gain error.
+     - serious
+     - The settled value comes from a hold of the same input stretched to 2 us by PWL phases with tm open, and the 500 ns output is compared with it.
+     - Settling bench (row settling), fixed.
+   * - SR-2
+     - The gain error, settling and model rows apply to the extracted core, but the plan only puts the core into its own configuration with one row. 12 fF between y and z would add 0.42 % of gain error that the schematic never shows.
+     - serious
+     - Once the core is drawn, the linearity, settling and model benches run at every corner with the extracted core in place of the schematic, and fail when the extraction is missing.
+     - Not built yet (``hold_core_layout``, ``hold_core_extracted_rows``).
+   * - SR-3
+     - A 10 MOhm meter on the 10 pF test bus decays it by 0.28 % in observe mode and hardly at all in test mode, which the routine reads as -8 mV of droop.
+     - moderate
+     - The meter input must be at least 10 GOhm, or the routine takes the meter resistance and corrects for the decay. Its test waveforms include that load.
+     - Not built yet (``dcmeter_routine``).
+   * - SR-4
+     - The startup check asked that no switch conducts until reset is released, while the reset state closes smp, rst and az. A correct sequencer failed it, and one that satisfied it left y floating.
+     - moderate
+     - The startup bench checks that no switch conducts while vddl is absent, and that only smp, rst and az conduct from then until reset is released.
+     - Startup bench (own row startup_order), fixed.
+
+Changes to the plan made during design
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PC-1
+     - The buffer sits outside the core, but the core's port list carries no bias line, so the buffer cannot be biased.
+     - serious
+     - densh_core exports vbn, vbp and vbpc.
+     - Channel bench.
+   * - PC-2
+     - The mux bus parasitic Cp belongs to the chip's mux, but the bus is internal to the channel, so no bench can load it.
+     - serious
+     - densh has a bus port between vin and vref.
+     - Every channel bench loads it with 1 pF.
+   * - PC-3
+     - With the unity-gain connection inside the buffer, no bench can break the loop to measure its margin.
+     - moderate
+     - densh_buffer has a separate inverting input (inm), and densh ties out to inm.
+     - buffer_ac bench (rows pm_load and pm_bus).
+   * - PC-4
+     - With one tail source and the gain in the pmos input device, the amplifier's trip point sits about 1.1 V below vdd (1.46 V at slow_cold, 2.52 V at fast_hot), not near vref, so the nmos az switch has little gate drive.
+     - moderate
+     - The az switch was kept as an nmos with a half-size dummy. The channel bench shows the amplifier settling through it at every corner.
+     - Channel and settling benches.

@@ -1,0 +1,49 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix.
+
+Circuits
+--------
+
+Track switch too weak at slow_cold
+   The first smp gate measured 261 Ohm at 1.5 V on slow_cold against a 200 Ohm budget. It had been sized from 1 um wide test devices, which show about 50 % more nmos conductance per micron at 1.5 V than 7 to 10 um fingers. It was resized from 10 um finger data and now measures 170 Ohm.
+
+Pedestal from the az switch
+   A plain 1u/0.45u nmos az switch left -2.5 mV (tt) to -3.0 mV (fast_hot) on y. A half-size dummy on y, driven from the level shifter's complementary output, which always moves after the true output when the switch opens, takes the charge back and leaves about -0.05 mV.
+
+Buffer input pair in triode at 0.3 V
+   A 6u/4u nmos mirror sat at 1.05 V of gate voltage, above the input plus the pmos threshold, so the input pair left saturation at the bottom of the range. A wide, weakly inverted mirror (48u/2u, about 0.76 V at tt) fixed it.
+
+Buffer phase margin at fast_hot
+   With a 1 kOhm nulling resistor the margin into 2 pF fell to 54 degrees at fast_hot. An rppd resistor of about 2.1 kOhm puts the zero in the left half-plane and gives 63 degrees.
+
+Hold amplifier gain window and diode resistance
+   With one tail source only the device on the rail side has gain at DC, so the trip point sits one gate-source voltage below vdd. At fast_hot the pmos cascode then leaves z only 0.13 V of high gain above the trip point (55.5 dB at +0.3 V), and the 60 uA budget gives a diode of 5.3 to 6.8 kOhm. Nmos-input versions had a trip point near 0.8 V at fast_hot and lost gain on the low side even at tt. The rows that these budgets serve (gain error, INL, settling) are met, and the two budgets stay open.
+
+Benches
+-------
+
+Operating point of the channel benches
+   Linearity and settling stopped with "timestep too small" in the transient operating point. Every phase is low before the first clock edge, so x, y and the bus had no DC path. The fixture now sets them with ``.ic``, and the first period is a warm-up.
+
+Operating point of the hold loop
+   The loop bench's operating point failed silently and became a transient one, which left z 0.75 V from y and a 16 dB loop gain. x and the open bus have no DC path in hold. Leaks of 10 GOhm from x to the source and from the open bus to vref give one, far above the capacitors' impedance in the band of interest.
+
+Sequencer outputs stuck low under d_cosim
+   d_cosim maps a bracketed node list onto a vector most significant bit first, so the clock was wired to observe and reset was held. The bracket lists were reversed.
+
+vlnggen options
+   ngspice took ``--top-module`` as its own option. The sources are passed alone, wrapper first.
+
+Silent failures of measures in .control
+   A failed ``meas`` leaves the old value, and a figure computed from it came out as 0. Every measured value now starts from a sentinel, and the figure is printed as ``failed`` when one is left. The known-answer tests include a missing waveform for each measurement.
+
+ngspice control-language traps
+   ``$period.99e-6`` is read as one variable name, so measurement times are computed in a vector first. ``compose`` with ``$&`` values in an included file gave empty vectors, so the least-squares fit uses running sums. A variable substituted into an expression before ``^`` did not parse, so the noise figures use plot-qualified vectors (``noise2.onoise_total``). Noise sources need an AC value or the analysis aborts.
+
+AC bench sources
+   The common-mode copies in the buffer bench first shared the loop copies' AC source, which excited the loops and read the gain as -85 dB. The common-mode copies have their own sources.
+
+Slew-current signs
+   The amp_dc bench first reported source and sink currents with inverted signs. The signs were corrected and the figures rerun.

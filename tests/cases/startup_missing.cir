@@ -1,0 +1,31 @@
+start-up with the held output absent
+vvdd vdd 0 pwl(0 0 2u 3.3)
+vvin vin 0 pwl(0 0 2u 1.5)
+xdut fake_channel
+
+.subckt fake_channel
+xcore fake_core
+xtestmux fake_testmux
+.ends fake_channel
+
+.subckt fake_core
+xswitches fake_switches
+.ends fake_core
+
+.subckt fake_testmux
+vgate_n gate_n 0 0
+vgate_p gate_p 0 pwl(0 0 2u 3.3)
+.ends fake_testmux
+
+* vddl is valid from 4 us, reset is held until 6.05 us
+.subckt fake_switches
+vsmp_n smp_n 0 pwl(0 0 3.5u 0 3.6u 3.3)
+vsmp_p smp_p 0 pwl(0 0 2u 3.3 3.5u 3.3 3.6u 0)
+vrst rst_n 0 pwl(0 0 3.5u 0 3.6u 3.3)
+vaz az_n 0 pwl(0 0 3.5u 0 3.6u 3.3)
+vrd_n rd_n 0 0
+vrd_p rd_p 0 pwl(0 0 2u 3.3)
+.ends fake_switches
+
+.include ../../benches/measure_startup.spice
+.end
