@@ -1,0 +1,182 @@
+DENSH datasheet
+===============
+
+DENSH samples a divided rail or battery voltage of 0.3 to 1.5 V at 1 MS/s and holds it for 500 ns at the input of the housekeeping ADC. The hold capacitance is split into Csh1 (4 units, 1 pF) from the hold node x to the amplifier input y and Csh2 (12 units, 3 pF) from x to the amplifier output z. In hold the amplifier keeps x still while the mux bus takes its charge, so the charge shared with the bus parasitic Cp falls to Cp (Vref - Vin) / (A Csh2). The measured rows are in the README.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vin
+     - in
+     - channel input, 0.3 to 1.5 V, from the mux
+   * - bus
+     - inout
+     - mux bus between the readout switch and the buffer; the mux parasitic (1 pF) is placed here
+   * - vref
+     - in
+     - bus reset level, 0.9 V
+   * - ibias
+     - in
+     - bias current, 10 uA sunk from vdd
+   * - out
+     - out
+     - held output to the ADC, up to 2 pF
+   * - tbus
+     - inout
+     - chip test bus, 10 pF, reached through the test mux
+   * - az, smp, rst, rd, tm
+     - in
+     - phases on the 1.2 V logic supply, high closes the switch
+   * - vdd
+     - supply
+     - 2.7 to 3.6 V
+   * - vddl
+     - supply
+     - 1.08 to 1.32 V logic supply
+   * - vss
+     - ground
+     -
+
+Timing
+------
+
+The sequencer (``rtl/densh_seq.sv``) runs from the 16 MHz bench clock on both edges, so its resolution is 31.25 ns. Times are from the start of a period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Normal
+     - Observe
+     - Test
+   * - rd and tm open
+     - 0
+     - 0
+     - 0
+   * - rst, smp and az close
+     - 31.25 ns
+     - 31.25 ns
+     - 31.25 ns
+   * - az opens (sampling instant)
+     - 437.5 ns
+     - 437.5 ns
+     - 437.5 ns
+   * - smp and rst open
+     - 468.75 ns
+     - 468.75 ns
+     - 468.75 ns
+   * - rd closes
+     - 500 ns
+     - 500 ns
+     - 500 ns
+   * - tm closes
+     - never
+     - 750 ns
+     - 750 ns
+   * - ready high
+     - 937.5 to 1000 ns
+     - 937.5 to 1000 ns
+     - last clock of the period
+   * - period
+     - 1 us
+     - 1 us
+     - 32.5 us
+
+A change of test or observe is registered at the start of a period, and ready stays low for the first period after a mode change or a reset release. While rst_n is low the switches are in track (smp, rst and az closed, rd and tm open), so the amplifier biases itself through az. Every level shifter opens its switch while vddl is absent.
+
+Sequencer ports
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - 16 MHz clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - test, observe
+     - in
+     - mode requests, taken at the start of a period
+   * - az, smp, rst, rd, tm
+     - out
+     - phases to the channel through the kit's buffer cells on vddl
+   * - ready
+     - out
+     - the held output may be converted
+
+For co-simulation the sequencer is wrapped in ``densh_seq_cosim`` with one input vector {observe, test, rst_n, clk} and one output vector {ready, tm, rd, rst, smp, az}, because vlnggen orders ports by its own rule. In a d_cosim bracket list the most significant bit comes first.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Contents
+   * - level shifter
+     - ``spice/densh_lvlshift.spice``
+     - thin-oxide input inverter on vddl, cross-coupled hv latch, buffered complementary outputs, weak pull that opens the switch without vddl
+   * - switches
+     - ``spice/densh_switches.spice``
+     - smp and rd transmission gates, rst nmos, az nmos with a half-size dummy, four level shifters
+   * - hold amplifier
+     - ``spice/densh_amp.spice``
+     - pmos gain device at vdd, pmos and nmos cascodes, nmos input above a 50 uA tail
+   * - hold capacitors
+     - ``spice/densh_caparray.spice``
+     - 16 cap_cmim units of 12.9 um (about 250 fF) in a ring of 20 dummies
+   * - bias
+     - ``spice/densh_bias.spice``
+     - wide-swing cascode lines vbn, vbnc, vbp and vbpc from the 10 uA bench current
+   * - buffer
+     - ``spice/densh_buffer.spice``
+     - two-stage Miller amplifier with a pmos input pair, 2.9 pF compensation and an rppd nulling resistor, used at unity gain
+   * - test mux
+     - ``spice/densh_testmux.spice``
+     - transmission gate from out to tbus with its own level shifter
+   * - hold core
+     - ``spice/densh_core.spice``
+     - switches, amplifier, capacitors, bias and wire loads; the part that will be drawn
+   * - channel
+     - ``spice/densh.spice``
+     - core, buffer, test mux and wire loads
+
+The bias lines reproduce 10 uA in a unit device: vbn on an nmos of W/L = 4u/2u, vbnc on its cascode of 4u/1u, vbp on a pmos of 12u/2u and vbpc on its cascode of 12u/1u. Wire loads are the kit's cparasitic, estimated until the core is drawn.
+
+Budgets missed
+--------------
+
+The block budgets of the plan that the first cut does not meet are listed here. The rows that they serve are met, as the README shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Budget
+     - First cut
+     - Source
+   * - hold amplifier gain over trip +/- 0.3 V
+     - 66 dB at every corner
+     - 68.4 dB (tt), 72.1 dB (slow_cold), 55.5 dB (fast_hot)
+     - amp_dc bench, schematic, ``signoff sim`` at each corner
+   * - hold amplifier as a diode
+     - 2.5 kOhm at slow_cold
+     - 5.3 kOhm
+     - amp_dc bench, schematic
+   * - buffer noise
+     - 60 uV
+     - 122 uV at tt (1 kHz to 10 GHz)
+     - noise bench, schematic, ``signoff sim --corner tt``
