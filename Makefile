@@ -4,7 +4,7 @@ SEQ_SOURCES := rtl/densh_seq_cosim.sv rtl/densh_seq.sv
 COSIM := $(BUILD)/seq/densh_seq_cosim.so
 CONFIG := signoff/densh.toml
 
-.PHONY: all cosim lint test channel technique clean
+.PHONY: all cosim lint test channel technique crossings clean
 
 all: lint cosim
 
@@ -34,6 +34,11 @@ technique: cosim
 	signoff sim $(CONFIG) plain_hold --corner tt --out $(BUILD)/sim/technique_plain
 	python3 tools/plot_technique.py $(BUILD)/sim/technique_miller/spec/linearity/tt/run.log \
 	  $(BUILD)/sim/technique_plain/spec/plain_hold/tt/run.log doc/held_error_tt.png "make technique"
+
+# each block's shortest bench and the channel at the corners that the ranges allow beyond the specification's three
+crossings: cosim
+	signoff sim crossings/crossings.toml switches amp_dc hold_loop buffer_ac channel \
+	  --corner fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 3 --out $(BUILD)/sim/crossings | tee $(BUILD)/crossings.log
 
 # main job: the channel at tt, held values against inputs
 channel: cosim

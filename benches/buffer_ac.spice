@@ -88,58 +88,4 @@ lcm3 out_cm3 inm_cm3 1meg
 ccm3 inm_cm3 cm 1
 cadc_cm3 out_cm3 0 2p
 
-.control
-save out_load1 inm_load1 out_load2 inm_load2 out_load3 inm_load3 out_bus1 inm_bus1 out_bus2 inm_bus2 out_bus3 inm_bus3 out_cm1 out_cm2 out_cm3 vbuf#branch
-
-op
-let buf_ua = i(vbuf) * 1e6
-echo "buf_ua = $&buf_ua"
-
-ac dec 40 1 1g
-
-let pm_loads = vector(3)
-let pm_buses = vector(3)
-let ugf_loads = vector(3)
-let gains = vector(3)
-let cmrrs = vector(3)
-
-foreach k 1 2 3
-  let t_load$k = -v(out_load$k) / v(inm_load$k)
-  let db_load$k = db(t_load$k)
-  let ph_load$k = 180 / pi * cph(t_load$k)
-  meas ac ugf_load$k when db_load$k=0
-  meas ac phase_load$k find ph_load$k at=ugf_load$k
-  meas ac gain$k find db_load$k at=1
-
-  let t_bus$k = -v(out_bus$k) / v(inm_bus$k)
-  let db_bus$k = db(t_bus$k)
-  let ph_bus$k = 180 / pi * cph(t_bus$k)
-  meas ac ugf_bus$k when db_bus$k=0
-  meas ac phase_bus$k find ph_bus$k at=ugf_bus$k
-
-  let db_cm$k = db(v(out_cm$k))
-  meas ac common$k find db_cm$k at=1
-
-  let index = $k - 1
-  let pm_loads[index] = 180 + phase_load$k
-  let pm_buses[index] = 180 + phase_bus$k
-  let ugf_loads[index] = ugf_load$k / 1e6
-  let gains[index] = gain$k
-  let cmrrs[index] = gain$k - common$k
-end
-
-* worst of the three inputs
-let pm_load = vecmin(pm_loads)
-let pm_bus = vecmin(pm_buses)
-let ugf_load = vecmin(ugf_loads)
-let gain = vecmin(gains)
-let cmrr = vecmin(cmrrs)
-
-echo "pm_load_deg = $&pm_load"
-echo "pm_bus_deg = $&pm_bus"
-echo "ugf_load_mhz = $&ugf_load"
-echo "gain_db = $&gain"
-echo "cmrr_db = $&cmrr"
-.endc
-
-.end
+.include measure_buffer_ac.spice

@@ -10,12 +10,12 @@ foreach period 1 2 3 4
   let sampled_at = ($period + 0.43) * 1e-6
   meas tran held find v(out) at=$&held_at
   meas tran sampled find v(vin) at=$&sampled_at
-  if held = 1e9 | sampled = 1e9
+  if held eq 1e9 | sampled eq 1e9
     let failed = 1
   end
   echo "sampled_$period = $&sampled"
   echo "held_$period = $&held"
-  if abs(held - sampled) > worst
+  if abs(held - sampled) gt worst
     let worst = abs(held - sampled)
   end
 end

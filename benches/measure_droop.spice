@@ -10,7 +10,7 @@ meas tran low_start find v(out) at=2.25u
 meas tran low_end find v(out) at=33.49u
 meas tran high_start find v(out) at=34.75u
 meas tran high_end find v(out) at=65.99u
-if low_start = 1e9 | low_end = 1e9 | high_start = 1e9 | high_end = 1e9
+if low_start eq 1e9 | low_end eq 1e9 | high_start eq 1e9 | high_end eq 1e9
   let failed = 1
 end
 
@@ -18,7 +18,7 @@ end
 let droop_low_mv = 1000 * abs(low_end - low_start) * 32 / 31.24
 let droop_high_mv = 1000 * abs(high_end - high_start) * 32 / 31.24
 let droop_mv = droop_low_mv
-if droop_high_mv > droop_low_mv
+if droop_high_mv gt droop_low_mv
   let droop_mv = droop_high_mv
 end
 if failed

@@ -14,7 +14,7 @@ foreach period 1 2 3 4 5 6 7
   let sampled_at = ($period + 0.43) * 1e-6
   meas tran held find v(out) at=$&held_at
   meas tran sampled find v(vin) at=$&sampled_at
-  if held = 1e9 | sampled = 1e9
+  if held eq 1e9 | sampled eq 1e9
     let failed = 1
   end
   let sampled_$period = sampled
@@ -34,7 +34,7 @@ let intercept = (sum_y - slope * sum_x) / count
 let inl = 0
 foreach period 1 2 3 4 5 6 7
   let residual = abs(held_$period - intercept - slope * sampled_$period)
-  if residual > inl
+  if residual gt inl
     let inl = residual
   end
 end

@@ -14,7 +14,7 @@ foreach period 1 2 3
   let sampled_at = ($period + 0.43) * 1e-6
   meas tran held find v(out) at=$&held_at
   meas tran sampled find v(vin) at=$&sampled_at
-  if held = 1e9 | sampled = 1e9
+  if held eq 1e9 | sampled eq 1e9
     let failed = 1
   end
   let count = count + 1
@@ -30,7 +30,7 @@ let intercept = (sum_y - slope * sum_x) / count
 let gain_error_pct = abs(slope - 1) * 100
 let pedestal_mv = (intercept + slope * 0.9 - 0.9) * 1000
 let pass = 0
-if gain_error_pct <= 0.5 & abs(pedestal_mv) <= 20
+if gain_error_pct le 0.5 & abs(pedestal_mv) le 20
   let pass = 1
 end
 if failed

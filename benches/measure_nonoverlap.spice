@@ -39,7 +39,7 @@ let nonoverlap = min(min(sample_gap, hold_gap), track_gap)
 let nonoverlap_ns = nonoverlap * 1e9
 let ordered = az_open * smp_open_n * smp_open_p * rst_open * rd_close_n * rd_close_p
 let ordered = ordered * rd_open_n * rd_open_p * az_close * smp_close_n * smp_close_p * rst_close
-if ordered = 0
+if ordered eq 0
   echo "nonoverlap_ns = failed"
 else
   echo "nonoverlap_ns = $&nonoverlap_ns"

@@ -19,7 +19,7 @@ let wrong_gates = 0
 foreach gate smp_n smp_p rd_n rd_p rst_n az_n tm_n tm_p
   let peak = 1e9
   meas tran peak max drive_$gate from=2.2u to=3u
-  if peak > 0.3
+  if peak gt 0.3
     let wrong_gates = wrong_gates + 1
     echo "$gate conducts while vddl is absent"
   end
@@ -27,7 +27,7 @@ end
 foreach gate rd_n rd_p tm_n tm_p
   let peak = 1e9
   meas tran peak max drive_$gate from=4.5u to=6u
-  if peak > 0.3
+  if peak gt 0.3
     let wrong_gates = wrong_gates + 1
     echo "$gate conducts in reset"
   end
@@ -36,7 +36,7 @@ foreach gate smp_n smp_p rst_n az_n
   let headroom_$gate = drive_$gate - v(vdd)
   let lowest = -1e9
   meas tran lowest min headroom_$gate from=4.5u to=6u
-  if lowest < -0.3
+  if lowest lt -0.3
     let wrong_gates = wrong_gates + 1
     echo "$gate is not closed in reset"
   end
@@ -49,7 +49,7 @@ meas tran held find v(out) at=6.99u
 meas tran sampled find v(vin) at=6.43u
 let first_error_mv = 1000 * abs(held - sampled)
 echo "wrong_gates = $&wrong_gates"
-if held = 1e9 | sampled = 1e9
+if held eq 1e9 | sampled eq 1e9
   echo "first_error_mv = failed"
 else
   echo "first_error_mv = $&first_error_mv"

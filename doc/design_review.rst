@@ -34,7 +34,7 @@ Plan review
      - Normal mode, observe asserted while ready is high. If tm followed at once, the 2 pF output would share with the 10 pF test bus while the ADC converts.
      - moderate
      - observe and test are registered at the start of a period, and ready stays low for the first period after a mode change or reset release.
-     - The sequencer logic. The sequencer testbench and a mode-change sample in the channel bench are open (``mode_change_sample``).
+     - modes bench at every corner (own rows mode_change and mode_ready). The sequencer testbench is open.
    * - DR-5
      - vdd at 3.3 V with vddl at 0. Both pull-downs of every level shifter are off, the latches float and half of each transmission gate conducts from vin to vref.
      - moderate

@@ -18,6 +18,9 @@ Buffer input pair in triode at 0.3 V
 Buffer phase margin at fast_hot
    With a 1 kOhm nulling resistor the margin into 2 pF fell to 54 degrees at fast_hot. An rppd resistor of about 2.1 kOhm puts the zero in the left half-plane and gives 63 degrees.
 
+Buffer recovery from the test bus
+   In observe mode the test mux closes out onto the 10 pF test bus 250 ns into the hold, and the bus still holds the previous sample. The buffer sources only its 60 uA output bias, so out slewed for about 200 ns and overshot, and at tt it was 259 mV off at the end of ready. The modes bench found it and keeps it as the own row observe_ready.
+
 Hold amplifier gain window and diode resistance
    With one tail source only the device on the rail side has gain at DC, so the trip point sits one gate-source voltage below vdd. At fast_hot the pmos cascode then leaves z only 0.13 V of high gain above the trip point (55.5 dB at +0.3 V), and the 60 uA budget gives a diode of 5.3 to 6.8 kOhm. Nmos-input versions had a trip point near 0.8 V at fast_hot and lost gain on the low side even at tt. The rows that these budgets serve (gain error, INL, settling) are met, and the two budgets stay open.
 
@@ -40,7 +43,7 @@ Silent failures of measures in .control
    A failed ``meas`` leaves the old value, and a figure computed from it came out as 0. Every measured value now starts from a sentinel, and the figure is printed as ``failed`` when one is left. The known-answer tests include a missing waveform for each measurement.
 
 ngspice control-language traps
-   ``$period.99e-6`` is read as one variable name, so measurement times are computed in a vector first. ``compose`` with ``$&`` values in an included file gave empty vectors, so the least-squares fit uses running sums. A variable substituted into an expression before ``^`` did not parse, so the noise figures use plot-qualified vectors (``noise2.onoise_total``). Noise sources need an AC value or the analysis aborts.
+   ``$period.99e-6`` is read as one variable name, so measurement times are computed in a vector first. ``compose`` with ``$&`` values in an included file gave empty vectors, so the least-squares fit uses running sums. A variable substituted into an expression before ``^`` did not parse, so the noise figures use plot-qualified vectors (``noise2.onoise_total``). Noise sources need an AC value or the analysis aborts. A ``>`` in an ``if`` is taken as output redirection, which dropped the condition, so every comparison uses ``gt``, ``lt``, ``ge``, ``le`` and ``eq``. A ``let`` whose right side is a lone ``$variable`` came out empty, so the value is written as an expression.
 
 AC bench sources
    The common-mode copies in the buffer bench first shared the loop copies' AC source, which excited the loops and read the gain as -85 dB. The common-mode copies have their own sources.

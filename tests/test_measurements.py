@@ -22,6 +22,12 @@ EXPECTED = {
     "nonoverlap_swapped": {"nonoverlap_ns": 12.0},
     "startup_known": {"wrong_gates": 0.0, "first_error_mv": 3.0},
     "startup_wrong": {"wrong_gates": 2.0, "first_error_mv": 3.0},
+    "modes_known": {"mode_change_error_mv": 0.1, "observe_error_mv": 0.4, "ready_wrong": 0.0},
+    "modes_swapped": {"mode_change_error_mv": 0.1, "observe_error_mv": 0.4, "ready_wrong": 1.0},
+    "hold_loop_known": {"pm_deg": 51.90, "pm_rd_closed_deg": 51.90, "pm_rd_open_deg": 72.44, "ugf_rd_closed_mhz": 7.862},
+    "hold_loop_swapped": {"pm_deg": 51.90, "pm_rd_closed_deg": 72.44, "pm_rd_open_deg": 51.90, "ugf_rd_open_mhz": 7.862},
+    "buffer_ac_known": {"pm_load_deg": 51.90, "pm_bus_deg": 51.90, "ugf_load_mhz": 7.862, "gain_db": 60.0, "cmrr_db": 100.0, "buf_ua": 100.0},
+    "buffer_ac_swapped": {"pm_load_deg": 51.90, "pm_bus_deg": 51.90, "ugf_load_mhz": 7.862, "cmrr_db": 100.0},
     "noise_known": {"buffer_noise_uv": 45.40, "sampled_noise_uv": 64.37, "held_noise_uv": 78.77},
 }
 
@@ -35,6 +41,9 @@ MISSING = {
     "nonoverlap_missing": ["nonoverlap_ns"],
     "startup_missing": ["first_error_mv"],
     "noise_missing": ["held_noise_uv"],
+    "hold_loop_missing": ["pm_deg"],
+    "buffer_ac_missing": ["pm_load_deg", "pm_bus_deg"],
+    "modes_missing": ["mode_change_error_mv", "observe_error_mv", "ready_wrong"],
 }
 
 
