@@ -143,7 +143,7 @@ Blocks
      - wide-swing cascode lines vbn, vbnc, vbp and vbpc from the 10 uA bench current
    * - buffer
      - ``spice/densh_buffer.spice``
-     - two-stage Miller amplifier with a pmos input pair, 2.9 pF compensation and an rppd nulling resistor, used at unity gain
+     - two-stage Miller amplifier with a pmos input pair, 1.9 pF compensation and an rppd nulling resistor, used at unity gain; its pmos load is driven class AB through a quasi-floating gate (2 pF from the first stage, 220 kOhm to vbp)
    * - test mux
      - ``spice/densh_testmux.spice``
      - transmission gate from out to tbus with its own level shifter
@@ -178,5 +178,5 @@ The block budgets of the plan that the first cut does not meet are listed here. 
      - amp_dc bench, schematic
    * - buffer noise
      - 60 uV
-     - 122 uV at tt (1 kHz to 10 GHz)
-     - noise bench, schematic, ``signoff sim --corner tt``
+     - 155 uV at tt (1 kHz to 10 GHz), after the compensation was cut to 1.9 pF so that out recovers from the test bus before ready
+     - noise bench, schematic, ``signoff sim signoff/densh.toml noise --corner tt``

@@ -19,7 +19,13 @@ Buffer phase margin at fast_hot
    With a 1 kOhm nulling resistor the margin into 2 pF fell to 54 degrees at fast_hot. An rppd resistor of about 2.1 kOhm puts the zero in the left half-plane and gives 63 degrees.
 
 Buffer recovery from the test bus
-   In observe mode the test mux closes out onto the 10 pF test bus 250 ns into the hold, and the bus still holds the previous sample. The buffer sources only its 60 uA output bias, so out slewed for about 200 ns and overshot, and at tt it was 259 mV off at the end of ready. The modes bench found it and keeps it as the own row observe_ready.
+   In observe mode the test mux closes out onto the 10 pF test bus 250 ns into the hold, and the bus still holds the previous sample. The buffer sources only its 60 uA output bias, so out slewed for about 200 ns and overshot, and at tt it was 259 mV off at the end of ready. The modes bench found it and keeps it as the own row observe_ready. Three attempts are recorded, each measured with ``signoff sim signoff/densh.toml modes`` on the schematic:
+
+   1. Class-AB output through a quasi-floating gate: the load's gate pg is tied to first by about 2 pF and to vbp by about 220 kOhm, so the load sources far more than its bias while out slews up. At tt the error fell from 258.9 mV to 0.949 mV. What was left was ringing (147 mV overshoot, about 80 ns period) and the 25 ns time constant of the mux switch on the 10 pF bus.
+   2. A test-mux switch twice as wide (nmos 4 um, pmos 12 um), to shorten that time constant: worse, 1.591 mV at tt, since out lost more charge to the bus at once and rang longer. The switch went back to 2 um and 6 um.
+   3. Faster compensation: Cc from about 2.9 pF to 1.9 pF, with the nulling resistor from about 2.1 to 4.2 kOhm to keep the phase margin (pm_load 73.8 and pm_bus 66.5 degrees at tt; the lowest are pm_load 60.8 at slow_cold and pm_bus 60.8 at fast_hot). The row is met at tt (0.197 mV) and slow_cold (0.424 mV) but not at fast_hot (0.917 mV). The remainder is the memory of the quasi-floating gate: pg leaks through its resistor while it is pushed during the edge, and the offset it keeps decays with 0.4 us, about 0.8 mV at out at fast_hot. The held-noise estimate rose from 138.8 to 168.2 uV at tt, a stretch row that was already missed.
+
+   The row stays open at fast_hot with 0.917 mV. A class-AB stage without that memory (a gate refreshed in track, which needs a phase at the buffer, or a floating class-AB control) is the next step.
 
 Hold amplifier gain window and diode resistance
    With one tail source only the device on the rail side has gain at DC, so the trip point sits one gate-source voltage below vdd. At fast_hot the pmos cascode then leaves z only 0.13 V of high gain above the trip point (55.5 dB at +0.3 V), and the 60 uA budget gives a diode of 5.3 to 6.8 kOhm. Nmos-input versions had a trip point near 0.8 V at fast_hot and lost gain on the low side even at tt. The rows that these budgets serve (gain error, INL, settling) are met, and the two budgets stay open.
