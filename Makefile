@@ -37,7 +37,7 @@ technique: cosim
 
 # each block's shortest bench and the channel at the corners that the ranges allow beyond the specification's three
 crossings: cosim
-	signoff sim crossings/crossings.toml switches amp_dc hold_loop buffer_ac channel \
+	signoff sim crossings/crossings.toml switches amp_dc hold_loop buffer_ac channel modes \
 	  --corner fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 3 --out $(BUILD)/sim/crossings | tee $(BUILD)/crossings.log
 
 # main job: the channel at tt, held values against inputs

@@ -21,29 +21,29 @@ The channel is hand-written SPICE on sg13_hv devices and cap_cmim capacitors, wi
 
 ## Results
 
-All figures come from the schematic (sg13_hv devices, cap_cmim, cparasitic wire loads), run by `signoff run signoff/densh.toml -j 8` in `.ci/run` on a clean clone on 2026-12-24. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives).
+All figures come from the schematic (sg13_hv devices, cap_cmim, cparasitic wire loads), run by `signoff run signoff/densh.toml -j 8` in `.ci/run` on a clean clone of commit eaf79bd on 2026-12-24. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| function_tt, worst held error | at most 30 mV | 0.117 mV | | |
-| function, worst held error | at most 30 mV | 0.117 mV | 0.106 mV | 0.155 mV |
-| startup, first held sample | at most 30 mV | 0.070 mV | 0.041 mV | 0.138 mV |
-| gain_error | at most 0.5 % | 0.0153 % | 0.0121 % | 0.0229 % |
-| gain_error_stretch | at most 0.2 % | 0.0153 % | 0.0121 % | 0.0229 % |
-| inl | at most 0.6 mV | 0.0061 mV | 0.0080 mV | 0.0120 mV |
-| settling | at most 0.5 mV | below 0.0001 mV | 0.0002 mV | 0.019 mV |
-| droop | at most 4 mV | | | 0.098 mV |
+| function_tt, worst held error | at most 30 mV | 0.107 mV | | |
+| function, worst held error | at most 30 mV | 0.107 mV | 0.103 mV | 0.108 mV |
+| startup, first held sample | at most 30 mV | 0.106 mV | 0.279 mV | 0.060 mV |
+| gain_error | at most 0.5 % | 0.0130 % | 0.0112 % | 0.0156 % |
+| gain_error_stretch | at most 0.2 % | 0.0130 % | 0.0112 % | 0.0156 % |
+| inl | at most 0.6 mV | 0.0087 mV | 0.0085 mV | 0.0077 mV |
+| settling | at most 0.5 mV | 0.034 mV | 0.011 mV | 0.081 mV |
+| droop | at most 4 mV | | | 0.592 mV |
 | mismatch, 30 samples | at least 28 of 30 | | 30 of 30 | |
-| pm_load | at least 55 deg | 71.4 deg | 78.1 deg | 63.3 deg |
-| pm_bus | at least 45 deg | 55.8 deg | 60.0 deg | 52.0 deg |
+| pm_load | at least 55 deg | 73.8 deg | 60.8 deg | 69.0 deg |
+| pm_bus | at least 45 deg | 66.5 deg | 73.1 deg | 60.8 deg |
 | hold_loop_pm | at least 55 deg | 70.5 deg | 71.0 deg | 69.4 deg |
 | power | at most 1.0 mW | 0.632 mW | | |
-| noise (stretch, estimate) | at most 120 uV | 138.8 uV | 122.4 uV | 165.4 uV |
+| noise (stretch, estimate) | at most 120 uV | 168.2 uV (missed) | 162.3 uV (missed) | 181.9 uV (missed) |
 | model_agreement | at most 0.1 % | not built | | |
 | sequencer_bench, sequencer_reset | 0 | not built | | |
 | flow rows | 0 violations, slack at least 0 | not built | | |
 
-The project adds four rows of its own to the configuration.
+The project adds seven rows of its own to the configuration.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -51,8 +51,11 @@ The project adds four rows of its own to the configuration.
 | startup_order, switches in the wrong state | 0 | 0 | 0 | 0 |
 | amp_gain_window, lowest gain over trip +/- 0.3 V | at least 66 dB | 68.4 dB | 72.1 dB | 55.5 dB (missed) |
 | amp_diode | at most 2.5 kOhm | | 5.26 kOhm (missed) | |
+| mode_change, held error at ready when observe is asserted | at most 0.5 mV | 0.040 mV | 0.031 mV | 0.060 mV |
+| observe_ready, held error at ready in observe mode, test bus at the other end of the range | at most 0.5 mV | 0.197 mV | 0.424 mV | 0.917 mV (missed) |
+| mode_ready, ready in the wrong state after a mode change | 0 | 0 | 0 | 0 |
 
-The power figure counts both supplies and the 10 uA bench current, but not the sequencer, which runs in co-simulation. The noise figure is the buffer's output noise from `.noise` plus kT/C of Csh1, and leaves out the hold amplifier's own noise. Every row that is not met or not built is listed with its reason in `signoff/pending`, which CI prints.
+The power figure counts both supplies and the 10 uA bench current, but not the sequencer, which runs in co-simulation. The noise figure is the buffer's output noise from `.noise` plus kT/C of Csh1, and leaves out the hold amplifier's own noise. The buffer's load is driven class AB and its compensation was cut from 2.9 to 1.9 pF so that out recovers before ready after the test mux closes onto a test bus at the other end of the range. That moved observe_ready from 258.9 mV to 0.197 mV at tt, but it is still missed at fast_hot, and it raised the noise estimate at tt from 138.8 to 168.2 uV; the three attempts are in Design failures, under Buffer recovery from the test bus. Every row that is not met or not built is listed with its reason in `signoff/pending`, which CI prints.
 
 ## The technique
 
@@ -76,7 +79,7 @@ Run the tests of the project's own measurements:
 make test
 ```
 
-`.ci/run` builds everything from source, runs the tests, runs `signoff run` on every configuration in `signoff/` with `-j` set to the machine's cores, and prints the pending list. On 8 cores the whole run took 206 s (commit 9a5a9a4, 2026-12-24).
+`.ci/run` builds everything from source, runs the tests, runs `signoff run` on every configuration in `signoff/` with `-j` set to the machine's cores, and prints the pending list. On 8 cores the whole run took 224 s (commit eaf79bd, 2026-12-24).
 
 ## Contents
 
