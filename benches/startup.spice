@@ -11,19 +11,8 @@ vvddl vddl 0 pwl(0 0 3u 0 4u {vddl})
 vvref vref 0 pwl(0 0 2u {vref})
 ibench vdd ibias dc 10u
 
-rsource source vin 1k
-cin vin 0 1p
 vsource source 0 pwl(0 0 2u 1.5)
-
-cp bus 0 1p
-cadc out 0 2p
-ctest tbus 0 10p
-
-xdrive_az az az_logic vddl 0 sg13g2_buf_1
-xdrive_smp smp smp_logic vddl 0 sg13g2_buf_1
-xdrive_rst rst rst_logic vddl 0 sg13g2_buf_1
-xdrive_rd rd rd_logic vddl 0 sg13g2_buf_1
-xdrive_tm tm tm_logic vddl 0 sg13g2_buf_1
+.include channel_loads.spice
 
 .include sequencer_fixture.spice
 .param release=6.05u
