@@ -28,7 +28,12 @@ EXPECTED = {
     "hold_loop_swapped": {"pm_deg": 51.90, "pm_rd_closed_deg": 72.44, "pm_rd_open_deg": 51.90, "ugf_rd_open_mhz": 7.862},
     "buffer_ac_known": {"pm_load_deg": 51.90, "pm_bus_deg": 51.90, "ugf_load_mhz": 7.862, "gain_db": 60.0, "cmrr_db": 100.0, "buf_ua": 100.0},
     "buffer_ac_swapped": {"pm_load_deg": 51.90, "pm_bus_deg": 51.90, "ugf_load_mhz": 7.862, "cmrr_db": 100.0},
-    "noise_known": {"buffer_noise_uv": 45.40, "sampled_noise_uv": 64.37, "held_noise_uv": 78.77},
+    "amp_dc_known": {"trip_v": 2.0, "gain_min_db": 68.2271, "gain_window_lo_v": 1.40022, "gain_window_hi_v": 2.45983,
+                     "amp_ua": 50.0, "bias_ua": 10.0, "ci_ff": 20.0, "rdiode_ohm": 2000.0, "source_ua": 200.0, "sink_ua": 300.0},
+    "amp_dc_swapped": {"trip_v": 2.0, "gain_min_db": 68.2271, "gain_window_lo_v": 1.54017, "gain_window_hi_v": 2.59978,
+                       "rdiode_ohm": 2000.0, "source_ua": 300.0, "sink_ua": 200.0},
+    "noise_known": {"sampled_noise_uv": 78.838, "hold_noise_uv": 32.146, "buffer_noise_uv": 45.404,
+                    "rppd_ktc_ratio": 0.70712, "rhigh_ktc_ratio": 1.41414, "held_noise_uv": 96.490},
 }
 
 # kT/C integrated to a finite bandwidth, so the noise case is held to 0.2 %
@@ -40,9 +45,10 @@ MISSING = {
     "droop_missing": ["droop_mv"],
     "nonoverlap_missing": ["nonoverlap_ns"],
     "startup_missing": ["first_error_mv"],
-    "noise_missing": ["held_noise_uv"],
+    "noise_missing": ["hold_noise_uv", "held_noise_uv"],
     "hold_loop_missing": ["pm_deg"],
     "buffer_ac_missing": ["pm_load_deg", "pm_bus_deg"],
+    "amp_dc_missing": ["gain_min_db", "rdiode_ohm", "trip_v"],
     "modes_missing": ["mode_change_error_mv", "observe_error_mv", "ready_wrong"],
 }
 

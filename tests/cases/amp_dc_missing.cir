@@ -1,0 +1,20 @@
+amplifier output node absent
+vsup_amp vdd_amp 0 3.3
+ramp vdd_amp 0 66k
+vsup_bias vdd_bias 0 3.3
+rbias vdd_bias 0 330k
+
+* z rises by up to 0.8 V above the trip point and falls by up to 1.2 V below it
+bamp output 0 v = v(y) < 2 ? 2 + 0.8 * tanh(3000 * (2 - v(y)) / 0.8) : 2 - 1.2 * tanh(3000 * (v(y) - 2) / 1.2)
+cinput y 0 20f
+lservo output hold 1e9
+chold hold 0 1e3
+voffset y hold dc 0 ac 1
+cshort output 0 1e-18
+.nodeset v(hold)=2 v(y)=2
+
+bdiode d 0 i = 5e-4 * (v(d) - 2) + 2e-4 * (v(d) - 2) * (v(d) - 2)
+vdiode d 0 dc 0 ac 1
+
+.include ../../benches/measure_amp_dc.spice
+.end
