@@ -3,10 +3,13 @@ BUILD := build
 SEQ_SOURCES := rtl/densh_seq_cosim.sv rtl/densh_seq.sv
 COSIM := $(BUILD)/seq/densh_seq_cosim.so
 CONFIG := signoff/densh.toml
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
 
-.PHONY: all cosim lint test channel technique crossings clean
+.PHONY: all cosim lint layout layout-plot test channel technique crossings clean
 
-all: lint cosim
+all: lint cosim layout
 
 lint:
 	verilator --lint-only -Wall --top-module densh_seq_cosim $(SEQ_SOURCES)
@@ -19,6 +22,26 @@ $(COSIM): $(SEQ_SOURCES)
 	test -f $(COSIM) || { cat $(BUILD)/seq/vlnggen.log; exit 1; }
 
 cosim: $(COSIM)
+
+# hold core layout from the kit's generators, and the flat schematic that it is checked against
+CORE_SCHEMATIC := spice/densh_core.spice spice/densh_switches.spice spice/densh_lvlshift.spice \
+  spice/densh_amp.spice spice/densh_caparray.spice spice/densh_bias.spice
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/densh_core.gds $(BUILD)/densh_core.schematic.spice
+
+$(BUILD)/layout/densh_core.gds: layout/densh_core.tcl
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/densh_core.tcl > magic.log 2>&1 < /dev/null
+	test -f $@ || { cat $(BUILD)/layout/magic.log; exit 1; }
+
+# the layout picture of the README and the datasheet
+layout-plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py $(BUILD)/layout/densh_core.gds doc/densh_core_layout.png
+
+$(BUILD)/densh_core.schematic.spice: $(CORE_SCHEMATIC)
+	mkdir -p $(BUILD)
+	cat $(CORE_SCHEMATIC) > $@
 
 clean:
 	rm -rf $(BUILD)

@@ -1,5 +1,5 @@
-.save v(vdd) v(xdut.xcore.xswitches.az_n) v(xdut.xcore.xswitches.smp_n) v(xdut.xcore.xswitches.smp_p)
-+ v(xdut.xcore.xswitches.rst_n) v(xdut.xcore.xswitches.rd_n) v(xdut.xcore.xswitches.rd_p)
+.save v(vdd) v(xdut.xcore.xswitches_az_n) v(xdut.xcore.xswitches_smp_n) v(xdut.xcore.xswitches_smp_p)
++ v(xdut.xcore.xswitches_rst_n) v(xdut.xcore.xswitches_rd_n) v(xdut.xcore.xswitches_rd_p)
 
 .control
 * gate edges at half of vdd, from the period at 2 us into the next
@@ -18,18 +18,18 @@ let az_close = 0
 let smp_close_n = 0
 let smp_close_p = 0
 let rst_close = 0
-meas tran az_open when v(xdut.xcore.xswitches.az_n)=$&half fall=1 td=2u
-meas tran smp_open_n when v(xdut.xcore.xswitches.smp_n)=$&half fall=1 td=2u
-meas tran smp_open_p when v(xdut.xcore.xswitches.smp_p)=$&half rise=1 td=2u
-meas tran rst_open when v(xdut.xcore.xswitches.rst_n)=$&half fall=1 td=2u
-meas tran rd_close_n when v(xdut.xcore.xswitches.rd_n)=$&half rise=1 td=2u
-meas tran rd_close_p when v(xdut.xcore.xswitches.rd_p)=$&half fall=1 td=2u
-meas tran rd_open_n when v(xdut.xcore.xswitches.rd_n)=$&half fall=1 td=2.9u
-meas tran rd_open_p when v(xdut.xcore.xswitches.rd_p)=$&half rise=1 td=2.9u
-meas tran az_close when v(xdut.xcore.xswitches.az_n)=$&half rise=1 td=2.9u
-meas tran smp_close_n when v(xdut.xcore.xswitches.smp_n)=$&half rise=1 td=2.9u
-meas tran smp_close_p when v(xdut.xcore.xswitches.smp_p)=$&half fall=1 td=2.9u
-meas tran rst_close when v(xdut.xcore.xswitches.rst_n)=$&half rise=1 td=2.9u
+meas tran az_open when v(xdut.xcore.xswitches_az_n)=$&half fall=1 td=2u
+meas tran smp_open_n when v(xdut.xcore.xswitches_smp_n)=$&half fall=1 td=2u
+meas tran smp_open_p when v(xdut.xcore.xswitches_smp_p)=$&half rise=1 td=2u
+meas tran rst_open when v(xdut.xcore.xswitches_rst_n)=$&half fall=1 td=2u
+meas tran rd_close_n when v(xdut.xcore.xswitches_rd_n)=$&half rise=1 td=2u
+meas tran rd_close_p when v(xdut.xcore.xswitches_rd_p)=$&half fall=1 td=2u
+meas tran rd_open_n when v(xdut.xcore.xswitches_rd_n)=$&half fall=1 td=2.9u
+meas tran rd_open_p when v(xdut.xcore.xswitches_rd_p)=$&half rise=1 td=2.9u
+meas tran az_close when v(xdut.xcore.xswitches_az_n)=$&half rise=1 td=2.9u
+meas tran smp_close_n when v(xdut.xcore.xswitches_smp_n)=$&half rise=1 td=2.9u
+meas tran smp_close_p when v(xdut.xcore.xswitches_smp_p)=$&half fall=1 td=2.9u
+meas tran rst_close when v(xdut.xcore.xswitches_rst_n)=$&half rise=1 td=2.9u
 
 * az opens before smp and rst, both open before rd closes, rd opens before track
 let sample_gap = min(min(smp_open_n, smp_open_p), rst_open) - az_open

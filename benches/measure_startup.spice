@@ -1,16 +1,16 @@
 .control
-save v(out) v(vin) v(vdd) v(xdut.xcore.xswitches.smp_n) v(xdut.xcore.xswitches.smp_p)
-+ v(xdut.xcore.xswitches.rd_n) v(xdut.xcore.xswitches.rd_p) v(xdut.xcore.xswitches.rst_n)
-+ v(xdut.xcore.xswitches.az_n) v(xdut.xtestmux.gate_n) v(xdut.xtestmux.gate_p)
+save v(out) v(vin) v(vdd) v(xdut.xcore.xswitches_smp_n) v(xdut.xcore.xswitches_smp_p)
++ v(xdut.xcore.xswitches_rd_n) v(xdut.xcore.xswitches_rd_p) v(xdut.xcore.xswitches_rst_n)
++ v(xdut.xcore.xswitches_az_n) v(xdut.xtestmux.gate_n) v(xdut.xtestmux.gate_p)
 tran 1n 7.1u
 
 * gate drive of each switch half, counted from its off rail
-let drive_smp_n = v(xdut.xcore.xswitches.smp_n)
-let drive_smp_p = v(vdd) - v(xdut.xcore.xswitches.smp_p)
-let drive_rd_n = v(xdut.xcore.xswitches.rd_n)
-let drive_rd_p = v(vdd) - v(xdut.xcore.xswitches.rd_p)
-let drive_rst_n = v(xdut.xcore.xswitches.rst_n)
-let drive_az_n = v(xdut.xcore.xswitches.az_n)
+let drive_smp_n = v(xdut.xcore.xswitches_smp_n)
+let drive_smp_p = v(vdd) - v(xdut.xcore.xswitches_smp_p)
+let drive_rd_n = v(xdut.xcore.xswitches_rd_n)
+let drive_rd_p = v(vdd) - v(xdut.xcore.xswitches_rd_p)
+let drive_rst_n = v(xdut.xcore.xswitches_rst_n)
+let drive_az_n = v(xdut.xcore.xswitches_az_n)
 let drive_tm_n = v(xdut.xtestmux.gate_n)
 let drive_tm_p = v(vdd) - v(xdut.xtestmux.gate_p)
 

@@ -9,17 +9,13 @@ xcore fake_core
 .ends fake_channel
 
 .subckt fake_core
-xswitches fake_switches
+vaz xswitches_az_n 0 pwl(0 3.3 2.44u 3.3 2.441u 0 3.012u 0 3.013u 3.3)
+vsmp_n xswitches_smp_n 0 pwl(0 3.3 2.46u 3.3 2.461u 0 3.012u 0 3.013u 3.3)
+vsmp_p xswitches_smp_p 0 pwl(0 0 2.46u 0 2.461u 3.3 3.012u 3.3 3.013u 0)
+vrst xswitches_rst_n 0 pwl(0 3.3 2.46u 3.3 2.461u 0 3.012u 0 3.013u 3.3)
+vrd_n xswitches_rd_n 0 pwl(0 0 2.475u 0 2.476u 3.3 3u 3.3 3.001u 0)
+vrd_p xswitches_rd_p 0 pwl(0 3.3 2.475u 3.3 2.476u 0 3u 0 3.001u 3.3)
 .ends fake_core
-
-.subckt fake_switches
-vaz az_n 0 pwl(0 3.3 2.44u 3.3 2.441u 0 3.012u 0 3.013u 3.3)
-vsmp_n smp_n 0 pwl(0 3.3 2.46u 3.3 2.461u 0 3.012u 0 3.013u 3.3)
-vsmp_p smp_p 0 pwl(0 0 2.46u 0 2.461u 3.3 3.012u 3.3 3.013u 0)
-vrst rst_n 0 pwl(0 3.3 2.46u 3.3 2.461u 0 3.012u 0 3.013u 3.3)
-vrd_n rd_n 0 pwl(0 0 2.475u 0 2.476u 3.3 3u 3.3 3.001u 0)
-vrd_p rd_p 0 pwl(0 3.3 2.475u 3.3 2.476u 0 3u 0 3.001u 3.3)
-.ends fake_switches
 
 .include ../../benches/measure_channel.spice
 .include ../../benches/measure_nonoverlap.spice

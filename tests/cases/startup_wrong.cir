@@ -10,7 +10,13 @@ xtestmux fake_testmux
 .ends fake_channel
 
 .subckt fake_core
-xswitches fake_switches
+* vddl is valid from 4 us, reset is held until 6.05 us
+vsmp_n xswitches_smp_n 0 pwl(0 0 3.5u 0 3.6u 3.3)
+vsmp_p xswitches_smp_p 0 pwl(0 0 2u 3.3 3.5u 3.3 3.6u 0)
+vrst xswitches_rst_n 0 pwl(0 0 3.5u 0 3.6u 3.3)
+vaz xswitches_az_n 0 0
+vrd_n xswitches_rd_n 0 pwl(0 0 3.5u 0 3.6u 3.3)
+vrd_p xswitches_rd_p 0 pwl(0 0 2u 3.3)
 .ends fake_core
 
 .subckt fake_testmux
@@ -18,15 +24,6 @@ vgate_n gate_n 0 0
 vgate_p gate_p 0 pwl(0 0 2u 3.3)
 .ends fake_testmux
 
-* vddl is valid from 4 us, reset is held until 6.05 us
-.subckt fake_switches
-vsmp_n smp_n 0 pwl(0 0 3.5u 0 3.6u 3.3)
-vsmp_p smp_p 0 pwl(0 0 2u 3.3 3.5u 3.3 3.6u 0)
-vrst rst_n 0 pwl(0 0 3.5u 0 3.6u 3.3)
-vaz az_n 0 0
-vrd_n rd_n 0 pwl(0 0 3.5u 0 3.6u 3.3)
-vrd_p rd_p 0 pwl(0 0 2u 3.3)
-.ends fake_switches
 
 .include ../../benches/measure_startup.spice
 .end
