@@ -133,7 +133,7 @@ Blocks
      - thin-oxide input inverter on vddl, cross-coupled hv latch, buffered complementary outputs, weak pull that opens the switch without vddl
    * - switches
      - ``spice/densh_switches.spice``
-     - smp and rd transmission gates, rst nmos, az nmos with a half-size dummy, four level shifters
+     - smp, rd and az transmission gates, rst nmos, a half-size dummy on each half of az, four level shifters
    * - hold amplifier
      - ``spice/densh_amp.spice``
      - pmos gain device at vdd, pmos and nmos cascodes, nmos input above a 50 uA tail
@@ -151,12 +151,38 @@ Blocks
      - transmission gate from out to tbus with its own level shifter
    * - hold core
      - ``spice/densh_core.spice``
-     - switches, amplifier, capacitors, bias and wire loads; the part that will be drawn
+     - switches, amplifier, capacitors and bias; drawn by ``layout/densh_core.tcl``, and simulated from its extraction
    * - channel
      - ``spice/densh.spice``
      - core, buffer, test mux and wire loads
 
-The bias lines reproduce 10 uA in a unit device: vbn on an nmos of W/L = 4u/2u, vbnc on its cascode of 4u/1u, vbp on a pmos of 12u/2u and vbpc on its cascode of 12u/1u. Wire loads are the kit's cparasitic, estimated until the core is drawn.
+The bias lines reproduce 10 uA in a unit device: vbn on an nmos of W/L = 4u/2u, vbnc on its cascode of 4u/1u, vbp on a pmos of 12u/2u and vbpc on its cascode of 12u/1u. The core's wiring comes from its extraction (capacitance only). The channel's own wires from the core to the buffer and the pads are the kit's cparasitic, estimated.
+
+Layout
+------
+
+The hold core is drawn by ``layout/densh_core.tcl`` in Magic from the kit's device generators, and ``make layout`` writes it to ``build/layout``. It measures 216 um by 119 um.
+
+.. image:: densh_core_layout.png
+   :width: 600
+
+The 6 x 6 array of cap_cmim units sits on the east at a pitch of 17.42 um. The four Csh1 units form the centre 2 x 2, the twelve Csh2 units surround them, and a ring of twenty dummies with both plates on vss closes the array. x joins every top plate through TopMetal1 bridges of the same size on every inner unit, and z joins the Csh2 bottom plates in a closed Metal5 loop. The Metal5 bridges lie under TopMetal1 bridges of the same size, so the wiring from x keeps the 1:3 ratio of the units. y leaves the centre on Metal3 in a vss tube (Metal2 below, Metal3 guards, Metal4 above) and runs straight into the amplifier, which sits west of the array with the bias abutting it. The amplifier's tail and the bias reference are side by side in one row. z crosses over y once on Metal5, above a vss patch on Metal4. The switches and their level shifters form a row under the amplifier, and the az transmission gate sits beside its dummies. Every block carries its own substrate ties and n-well ties.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Layer
+   * - vin, bus, vref, az, smp, rst, rd, vdd, vddl, vss
+     - south
+     - Metal3
+   * - ibias
+     - west
+     - Metal3
+   * - vbn, vbp, vbpc
+     - north
+     - Metal4
 
 Budgets missed
 --------------

@@ -44,7 +44,7 @@ Plan review
      - fast_hot, end of hold. kT/C on Csh1 is 78 uV at 398 K, not 65 uV, and the hold amplifier adds noise, so the total exceeds 120 uV.
      - moderate (stretch row)
      - The noise budget is set at fast_hot: kT/C 78 uV, hold amplifier 50 uV, buffer 60 uV.
-     - Noise bench at every corner (stretch row noise). The buffer misses its 60 uV share and the estimate leaves out the hold amplifier (``noise_stretch``).
+     - Noise bench at every corner (stretch row noise), which now includes the hold amplifier (RV-2). The estimate misses 120 uV (``noise_stretch``).
    * - DR-7
      - Between smp opening and rd closing the Miller loop drives only parasitics, so a margin shown with rd closed says nothing about this state.
      - moderate
@@ -77,7 +77,7 @@ Second review
      - The gain error, settling and model rows apply to the extracted core, but the plan only puts the core into its own configuration with one row. 12 fF between y and z would add 0.42 % of gain error that the schematic never shows.
      - serious
      - Once the core is drawn, the linearity, settling and model benches run at every corner with the extracted core in place of the schematic, and fail when the extraction is missing.
-     - Not built yet (``hold_core_layout``, ``hold_core_extracted_rows``).
+     - ``signoff/densh.toml`` lists densh_core with its layout, so the channel, start-up, linearity, settling, droop, mismatch, power and modes benches run on its extraction at every corner, and a missing layout fails the run. The core's own row core_gain_error runs in ``signoff/densh_core.toml``.
    * - SR-3
      - A 10 MOhm meter on the 10 pF test bus decays it by 0.28 % in observe mode and hardly at all in test mode, which the routine reads as -8 mV of droop.
      - moderate
@@ -119,5 +119,66 @@ Changes to the plan made during design
    * - PC-4
      - With one tail source and the gain in the pmos input device, the amplifier's trip point sits about 1.1 V below vdd (1.46 V at slow_cold, 2.52 V at fast_hot), not near vref, so the nmos az switch has little gate drive.
      - moderate
-     - The az switch was kept as an nmos with a half-size dummy. The channel bench shows the amplifier settling through it at every corner.
-     - Channel and settling benches.
+     - The az switch was first kept as an nmos with a half-size dummy. It left y settling for microseconds at ss and 125 C (RV-1 below), and is now a transmission gate with a half-size dummy on each half.
+     - Channel and settling benches at every corner, slow_hot included.
+
+Review of the first channel
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - ss, 3.6 V, 125 C, wcs passives. Settling reads 0.412 mV against 0.5 mV, and the hold starts 0.6 mV high and drifts. The review put it down to the buffer's quasi-floating gate.
+     - serious
+     - The corner slow_hot was added. Runs showed that the held bus itself was high, because the nmos az switch had almost no drive at the trip point and y had not settled when az opened. The az switch became a transmission gate (Design failures, Settling at slow_hot); the buffer was left as it is.
+     - Settling bench at slow_hot on the extracted core (row settling).
+   * - RV-2
+     - The noise estimate takes kT/C of Csh1 through an ideal 1 kOhm and leaves out the hold amplifier, and whether the buffer's poly resistors make noise is not shown.
+     - moderate (stretch row)
+     - The noise bench prints the noise left on x - y when az opens in track (source, smp, the amplifier as a diode and az), the core's noise at the bus in hold, the buffer's noise, and the integrated noise of an rppd and an rhigh resistor into 1 pF against an ideal resistor.
+     - Noise bench at every corner (stretch row noise) and its known-answer test.
+   * - RV-3
+     - The gain-window sweep of the amp_dc bench has no test, so a swapped sign or a factor of 2 would go unseen.
+     - minor
+     - The sweep is its own file with known-answer cases: an asymmetric amplifier and its mirror image, and a missing output, which must fail.
+     - ``tests/test_measurements.py`` (amp_dc cases).
+   * - RV-4
+     - ff, 2.7 V, 125 C. The operating point prints warnings that the buffer's rhigh and rppd exceed the model's vmax.
+     - minor
+     - The kit sets no vmax, so the model's default of 9.9e9 V applies, and the warnings come from the diverging first Newton steps before gmin stepping. Through a 5 us channel transient at that corner the resistor ends stay within 0 to 2.49 V of their body terminal and 0.15 V of each other.
+     - A channel run at the crossing corner fast_hot_low, recorded in Crossing runs.
+   * - RV-5
+     - The power row counts both supplies but not the sequencer, which runs in co-simulation.
+     - minor
+     - The flow's power report of the placed sequencer is to be added to the documented power.
+     - Open until the sequencer's flow exists (``signoff/pending``, flow rows).
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RI-1
+     - The non-overlap and start-up measurements probe xdut.xcore.xswitches.az_n and the like, which the flat extraction does not have, so the channel rows would go unmeasured.
+     - serious
+     - The measurements probe the flat names (xdut.xcore.xswitches_az_n), and the channel and start-up benches were run on the extraction before the whole run.
+     - Channel and start-up benches on the extracted core (rows nonoverlap and startup_order).
+   * - RI-5
+     - A command bench of the analog configuration must read the netlist, so a GDS-only rule script fails there, and a patched layout script without a build step leaves the clean GDS in the fault's copy.
+     - moderate
+     - The rule bench layout_rules is in ``signoff/densh.toml`` with no corners, and the layout fault has the build ``make layout``.
+     - Rows lu_b and wide_space, the fault amplifier_tie_dropped and ``tests/test_layout_rules.py``.

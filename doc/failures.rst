@@ -27,6 +27,15 @@ Buffer recovery from the test bus
 
    The row stays open at fast_hot with 0.917 mV. A class-AB stage without that memory (a gate refreshed in track, which needs a phase at the buffer, or a floating class-AB control) is the next step.
 
+Settling at slow_hot
+   At ss, 3.6 V and 125 C the settling bench gave 0.413 mV against 0.5 mV on the schematic. The first hold after the 1.2 V step sat 0.36 mV above the settled hold on the bus itself, not only at out, so the buffer's quasi-floating gate was not the cause. At az opening y was 0.32 mV below the trip point that it reached a period later. The trip point is about 1.1 V under vdd, so the nmos az switch had only about 1.2 V of gate drive at ss and 125 C and closed the amplifier's diode loop through a very high resistance. Each run below is the settling bench at slow_hot on the schematic, changed by hand in a copy of the deck:
+
+   1. The buffer's 220 kOhm gate resistor fed from an ideal copy of vbp: 0.421 mV, no change.
+   2. Every bias line of the buffer, then of the hold amplifier, from ideal copies: 0.419 and 0.386 mV.
+   3. The az nmos eight times wider: 0.048 mV, but the half-size dummy no longer matched and the pedestal moved to 8.9 mV.
+
+   The az switch is now a transmission gate (nmos and pmos of 1u/0.45u), each half with a half-size dummy driven by the other half's gate. The pmos has 2.4 V of drive at the trip point. Settling at slow_hot is 0.055 mV on the schematic and 0.053 mV on the extracted core.
+
 Hold amplifier gain window and diode resistance
    With one tail source only the device on the rail side has gain at DC, so the trip point sits one gate-source voltage below vdd. At fast_hot the pmos cascode then leaves z only 0.13 V of high gain above the trip point (55.5 dB at +0.3 V), and the 60 uA budget gives a diode of 5.3 to 6.8 kOhm. Nmos-input versions had a trip point near 0.8 V at fast_hot and lost gain on the low side even at tt. The rows that these budgets serve (gain error, INL, settling) are met, and the two budgets stay open.
 
@@ -56,3 +65,12 @@ AC bench sources
 
 Slew-current signs
    The amp_dc bench first reported source and sink currents with inverted signs. The signs were corrected and the figures rerun.
+
+Variables in an included control block
+   The amp_dc measurement gave empty values once it was moved into its own file. ngspice reads " $" in an included file as the start of a comment, so ``let vo = $dir * k`` lost its right side. Every variable in that file now stands in parentheses or quotes.
+
+Layout
+------
+
+z split at the amplifier
+   The first core assembly failed LVS with z in three pieces. The z line from the switches stopped under the metal5 hop across y, below the stub from the amplifier's z pin, so the two never touched. The line now runs up to the stub and the hop starts there. The hop's metal4 landing pads also broke M4.d (minimum area) until they were drawn as 0.4 um squares.
