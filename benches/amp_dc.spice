@@ -1,4 +1,4 @@
-* amp_dc: hold amplifier gain window, current, input capacitance and diode resistance
+* amp_dc: hold amplifier gain window, current, input capacitance and diode resistance, on the schematic
 
 .param vdd=3.3 vddl=1.2 vref=0.9
 

@@ -1,4 +1,4 @@
-* buffer_ac: loop gain of the output buffer in unity-gain feedback
+* buffer_ac: loop gain of the output buffer in unity-gain feedback, with the schematic bias
 
 .include ../spice/densh_buffer.spice
 .include ../spice/densh_testmux.spice

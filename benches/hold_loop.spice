@@ -1,4 +1,4 @@
-* hold_loop: Miller hold loop gain, rd closed and rd open
+* hold_loop: Miller hold loop gain, rd closed and rd open, on the schematic blocks with estimated wire loads
 
 .param vdd=3.3 vddl=1.2 vref=0.9
 

@@ -1,4 +1,4 @@
-densh linearity with a plain 4 pF hold, for comparison
+densh linearity with a plain 4 pF hold, for comparison, on the schematic
 
 xdut vin bus vref ibias out tbus az smp rst rd tm vdd vddl 0 densh_plain
 .include ../compare/densh_plain.spice

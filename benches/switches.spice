@@ -1,4 +1,4 @@
-switches: on-resistance, az pedestal, level shifter delay, idle current and leakage without vddl
+switches: on-resistance, az pedestal, level shifter delay, idle current and leakage without vddl, on the schematic
 .include ../spice/densh_switches.spice
 .include ../spice/densh_lvlshift.spice
 

@@ -22,7 +22,7 @@ def held_errors(log_path):
 
 def main(miller_log, plain_log, picture, run_name):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5.5))
-    for axis, log_path, label in ((top, plain_log, "plain 4 pF hold"), (bottom, miller_log, "split Miller hold (DENSH)")):
+    for axis, log_path, label in ((top, plain_log, "plain 4 pF hold, schematic"), (bottom, miller_log, "split Miller hold (DENSH), extracted core")):
         inputs, errors = held_errors(log_path)
         axis.plot(inputs, errors, "o-", label=label)
         axis.axhline(0, color="grey", linewidth=0.5)
@@ -30,7 +30,7 @@ def main(miller_log, plain_log, picture, run_name):
         axis.legend(loc="best")
         axis.grid(True, alpha=0.3)
     bottom.set_xlabel("input (V)")
-    top.set_title(f"Held error at tt, schematic, {run_name}")
+    top.set_title(f"Held error at tt, {run_name}")
     figure.tight_layout()
     figure.savefig(picture, dpi=90)
 
