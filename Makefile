@@ -51,7 +51,7 @@ test:
 	python3 -m pytest -q tests
 
 # the technique: the same linearity bench on the Miller hold and on a plain 4 pF hold
-technique: cosim
+technique: cosim layout
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 	signoff sim $(CONFIG) linearity --corner tt --out $(BUILD)/sim/technique_miller
 	signoff sim $(CONFIG) plain_hold --corner tt --out $(BUILD)/sim/technique_plain
@@ -59,10 +59,10 @@ technique: cosim
 	  $(BUILD)/sim/technique_plain/spec/plain_hold/tt/run.log doc/held_error_tt.png "make technique"
 
 # each block's shortest bench and the channel at the corners that the ranges allow beyond the specification's three
-crossings: cosim
+crossings: cosim layout
 	signoff sim crossings/crossings.toml switches amp_dc hold_loop buffer_ac channel modes \
 	  --corner fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 3 --out $(BUILD)/sim/crossings | tee $(BUILD)/crossings.log
 
 # main job: the channel at tt, held values against inputs
-channel: cosim
+channel: cosim layout
 	signoff sim $(CONFIG) channel --corner tt --out $(BUILD)/sim/channel

@@ -90,7 +90,7 @@ The sequencer (``rtl/densh_seq.sv``) runs from the 16 MHz bench clock on both ed
 
 A change of test or observe is registered at the start of a period, and ready stays low for the first period after a mode change or a reset release. While rst_n is low the switches are in track (smp, rst and az closed, rd and tm open), so the amplifier biases itself through az. Every level shifter opens its switch while vddl is absent.
 
-In observe and test modes tm closes out onto the test bus 250 ns into the hold. In observe mode, with the bus holding a value from the other end of the range, out is within 0.197 mV of the input at the start and end of ready at tt and 0.424 mV at slow_cold, but 0.917 mV at fast_hot, against 0.5 mV (modes bench, schematic, the ``.ci/run`` sign-off run of commit eaf79bd).
+In observe and test modes tm closes out onto the test bus 250 ns into the hold. In observe mode, with the bus holding a value from the other end of the range, out is within 0.241 mV of the input at the start and end of ready at tt and 0.375 mV at slow_cold, but 0.836 mV at fast_hot and 1.475 mV at slow_hot, against 0.5 mV (modes bench with the extracted core, the ``.ci/run`` sign-off run of commit 2f2dde0).
 
 Sequencer ports
 ---------------
@@ -198,7 +198,7 @@ The block budgets of the plan that the first cut does not meet are listed here. 
      - Source
    * - hold amplifier gain over trip +/- 0.3 V
      - 66 dB at every corner
-     - 68.4 dB (tt), 72.1 dB (slow_cold), 55.5 dB (fast_hot)
+     - 68.4 dB (tt), 72.1 dB (slow_cold), 55.5 dB (fast_hot), 64.1 dB (slow_hot)
      - amp_dc bench, schematic, ``signoff sim`` at each corner
    * - hold amplifier as a diode
      - 2.5 kOhm at slow_cold
@@ -206,5 +206,9 @@ The block budgets of the plan that the first cut does not meet are listed here. 
      - amp_dc bench, schematic
    * - buffer noise
      - 60 uV
-     - 155 uV at tt (1 kHz to 10 GHz), after the compensation was cut to 1.9 pF so that out recovers from the test bus before ready
+     - 153 uV at tt (1 kHz to 10 GHz), after the compensation was cut to 1.9 pF so that out recovers from the test bus before ready
+     - noise bench, schematic, ``signoff sim signoff/densh.toml noise --corner tt``
+   * - noise of the hold amplifier, its switches and bias lines
+     - 50 uV
+     - 158 uV sampled on x - y in track (with the source, smp and az) and 203 uV at the bus in hold, at tt
      - noise bench, schematic, ``signoff sim signoff/densh.toml noise --corner tt``
