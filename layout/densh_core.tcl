@@ -330,6 +330,18 @@ proc amp_lead {x y1 y2 via} {
 }
 
 # Metal1 to Metal3; the Metal2 landing is stretched to meet the minimum area
+# leads from every diffusion column of a device, even columns to one end and odd ones to the other
+proc amp_fingers {x y l nf even_end even_via odd_end odd_via} {
+    for {set i 0} {$i <= $nf} {incr i} {
+        set column [amp_column $x $l $nf $i]
+        if {$i % 2 == 0} {
+            amp_lead $column $y $even_end $even_via
+        } else {
+            amp_lead $column $y $odd_end $odd_via
+        }
+    }
+}
+
 proc amp_stack {x y} {
     stack $x $y 1 3
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
@@ -360,38 +372,17 @@ proc amp_draw {} {
     amp_fet xpin sg13_hv_pmos 31.0 23.0 8 0.7 1
 
     # tail
-    for {set i 0} {$i <= 5} {incr i} {
-        set x [amp_column 7.6 2 5 $i]
-        if {$i % 2 == 0} {
-            amp_lead $x 4.4 0.7 via1
-        } else {
-            amp_lead $x 4.4 7.35 via2
-        }
-    }
+    amp_fingers 7.6 4.4 2 5 0.7 via1 7.35 via2
     amp_lead 31.44 11.2 7.35 via2
     rect m3 3.88 7.2 31.59 7.5
 
     # nmos cascode, source c below and drain z above
-    for {set i 0} {$i <= 20} {incr i} {
-        set x [amp_column 15.45 1 20 $i]
-        if {$i % 2 == 0} {
-            amp_lead $x 11.2 8.25 via2
-        } else {
-            amp_lead $x 11.2 14.25 via2
-        }
-    }
+    amp_fingers 15.45 11.2 1 20 8.25 via2 14.25 via2
     amp_lead 30.56 11.2 8.25 via2
     rect m3 1.5 8.1 30.71 8.4
 
     # pmos cascode, source a above and drain z below
-    for {set i 0} {$i <= 10} {incr i} {
-        set x [amp_column 22.26 1 10 $i]
-        if {$i % 2 == 0} {
-            amp_lead $x 23.0 29.85 via2
-        } else {
-            amp_lead $x 23.0 14.25 via2
-        }
-    }
+    amp_fingers 22.26 23.0 1 10 29.85 via2 14.25 via2
     amp_lead 30.46 23.0 29.85 via2
     amp_lead 31.54 23.0 30.75 via1
     rect m3 15.21 29.7 30.61 30.0
