@@ -34,7 +34,7 @@ Settling at slow_hot
    2. Every bias line of the buffer, then of the hold amplifier, from ideal copies: 0.419 and 0.386 mV.
    3. The az nmos eight times wider: 0.048 mV, but the half-size dummy no longer matched and the pedestal moved to 8.9 mV.
 
-   The az switch is now a transmission gate (nmos and pmos of 1u/0.45u), each half with a half-size dummy driven by the other half's gate. The pmos has 2.4 V of drive at the trip point. Settling at slow_hot is 0.055 mV on the schematic and 0.053 mV on the extracted core.
+   The az switch is now a transmission gate (nmos and pmos of 1u/0.45u), each half with a half-size dummy driven by the other half's gate. The pmos has 2.4 V of drive at the trip point. Settling at slow_hot is 0.055 mV on the schematic and 0.052 mV on the extracted core. The buffer was not changed, so the change leaves observe_ready where it was on the schematic (1.47 mV at slow_hot); the values on the extracted core are in the README.
 
 Hold amplifier gain window and diode resistance
    With one tail source only the device on the rail side has gain at DC, so the trip point sits one gate-source voltage below vdd. At fast_hot the pmos cascode then leaves z only 0.13 V of high gain above the trip point (55.5 dB at +0.3 V), and the 60 uA budget gives a diode of 5.3 to 6.8 kOhm. Nmos-input versions had a trip point near 0.8 V at fast_hot and lost gain on the low side even at tt. The rows that these budgets serve (gain error, INL, settling) are met, and the two budgets stay open.
