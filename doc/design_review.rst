@@ -137,7 +137,7 @@ Review of the first channel
    * - RV-1
      - ss, 3.6 V, 125 C, wcs passives. Settling reads 0.412 mV against 0.5 mV, and the hold starts 0.6 mV high and drifts. The review put it down to the buffer's quasi-floating gate.
      - serious
-     - The corner slow_hot was added. Runs showed that the held bus itself was high, because the nmos az switch had almost no drive at the trip point and y had not settled when az opened. The az switch became a transmission gate (Design failures, Settling at slow_hot); the buffer was left as it is.
+     - The corner slow_hot was added. Runs showed that the held bus itself was high, because the nmos az switch had almost no drive at the trip point and y had not settled when az opened. The az switch became a transmission gate (Design failures, Settling at slow_hot); the buffer was left as it is. The droop bench at slow_hot still reads 0.46 mV on the extracted core, but its first sample falls where tm closes, 750 ns into the hold: out is then 0.28 mV above the bus while the buffer recovers from the test bus, as in observe_ready, and the bus itself moves 0.14 mV over the hold (``signoff sim signoff/densh.toml droop --corner slow_hot``, bus and out saved).
      - Settling bench at slow_hot on the extracted core (row settling).
    * - RV-2
      - The noise estimate takes kT/C of Csh1 through an ideal 1 kOhm and leaves out the hold amplifier, and whether the buffer's poly resistors make noise is not shown.
