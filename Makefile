@@ -58,7 +58,7 @@ technique: cosim layout
 	python3 tools/plot_technique.py $(BUILD)/sim/technique_miller/spec/linearity/tt/run.log \
 	  $(BUILD)/sim/technique_plain/spec/plain_hold/tt/run.log doc/held_error_tt.png "make technique"
 
-# each block's shortest bench and the channel at the corners that the ranges allow beyond the specification's three
+# each block's shortest bench and the channel at the corners that the ranges allow beyond the four locked ones
 crossings: cosim layout
 	signoff sim crossings/crossings.toml switches amp_dc hold_loop buffer_ac channel modes \
 	  --corner fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 3 --out $(BUILD)/sim/crossings | tee $(BUILD)/crossings.log
