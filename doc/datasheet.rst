@@ -90,7 +90,7 @@ The sequencer (``rtl/densh_seq.sv``) runs from the 16 MHz bench clock on both ed
 
 A change of test or observe is registered at the start of a period, and ready stays low for the first period after a mode change or a reset release. While rst_n is low the switches are in track (smp, rst and az closed, rd and tm open), so the amplifier biases itself through az. Every level shifter opens its switch while vddl is absent.
 
-In observe and test modes tm closes out onto the test bus 250 ns into the hold. In observe mode, with the bus holding a value from the other end of the range, out is within 0.241 mV of the input at the start and end of ready at tt and 0.375 mV at slow_cold, but 0.836 mV at fast_hot and 1.475 mV at slow_hot, against 0.5 mV (modes bench with the extracted core, the ``.ci/run`` sign-off run of commit 2f2dde0).
+In observe and test modes tm closes out onto the test bus 250 ns into the hold. In observe mode, with the bus holding a value from the other end of the range, out is within 0.241 mV of the input at the start and end of ready at tt and 0.375 mV at slow_cold, but 0.836 mV at fast_hot and 1.475 mV at slow_hot, against 0.5 mV (modes bench with the extracted core, the ``.ci/run`` sign-off run of commit 6d7285d).
 
 Sequencer ports
 ---------------

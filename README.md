@@ -25,7 +25,7 @@ The capacitor array is on the east, with Csh1 in the centre of a 4 x 4 common-ce
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 2f2dde0 on 2026-12-25 (`signoff run signoff/densh.toml -j 8` and `signoff run signoff/densh_core.toml -j 8`). Rows marked extracted ran with the extracted hold core in the channel and the buffer, test mux and phase drivers as schematics. Rows marked schematic come from benches that include the blocks directly. signoff's own table calls the mixed channel runs "schematic"; the run decks hold the extracted core. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives), fast_hot (ff, 3.6 V, 125 C, bcs passives) and slow_hot (ss, 3.6 V, 125 C, wcs passives).
+The figures come from `.ci/run` on a clean clone of commit 6d7285d on 2026-12-25 (`signoff run signoff/densh.toml -j 8` and `signoff run signoff/densh_core.toml -j 8`). Rows marked extracted ran with the extracted hold core in the channel and the buffer, test mux and phase drivers as schematics. Rows marked schematic come from benches that include the blocks directly. signoff's own table calls the mixed channel runs "schematic"; the run decks hold the extracted core. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives), fast_hot (ff, 3.6 V, 125 C, bcs passives) and slow_hot (ss, 3.6 V, 125 C, wcs passives).
 
 | Row | Limit | Netlist | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Run the tests of the project's own measurements and layout rules:
 make test
 ```
 
-`make layout` draws the hold core into `build/layout`, and `make layout-plot` redraws its picture. `.ci/run` builds everything from source, runs the tests, runs `signoff run` on every configuration in `signoff/` with `-j` set to the machine's cores, and prints the pending list. On 8 cores the whole run took 650 s (commit 2f2dde0, 2026-12-25).
+`make layout` draws the hold core into `build/layout`, and `make layout-plot` redraws its picture. `.ci/run` builds everything from source, runs the tests, runs `signoff run` on every configuration in `signoff/` with `-j` set to the machine's cores, and prints the pending list. On 8 cores the whole run took 565 s (commit 6d7285d, 2026-12-25).
 
 ## Contents
 
