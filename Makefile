@@ -13,6 +13,7 @@ all: lint cosim layout
 
 lint:
 	verilator --lint-only -Wall --top-module densh_seq_cosim $(SEQ_SOURCES)
+	verilator --lint-only -Wall model/densh_model.sv
 
 # vlnggen names its library after the first .v file, so the sources are linked under that name
 $(COSIM): $(SEQ_SOURCES)
