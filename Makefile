@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all cosim lint layout layout-plot test channel technique crossings clean
+.PHONY: all cosim lint layout layout-plot datasheet-plots test channel technique crossings clean
 
 all: lint cosim layout
 
@@ -39,6 +39,13 @@ $(BUILD)/layout/densh_core.gds: layout/densh_core.tcl
 # the layout picture of the README and the datasheet
 layout-plot: layout
 	$(PYTHON_EXE) tools/plot_layout.py $(BUILD)/layout/densh_core.gds doc/densh_core_layout.png
+
+# settling, buffer loop and mismatch plots of the datasheet, from a whole sign-off run of the channel
+RUN ?= $(BUILD)/signoff/densh
+RUN_LABEL ?= signoff run signoff/densh.toml
+datasheet-plots:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 tools/plot_datasheet.py $(RUN) doc slow_cold "$(RUN_LABEL)"
 
 $(BUILD)/densh_core.schematic.spice: $(CORE_SCHEMATIC)
 	mkdir -p $(BUILD)

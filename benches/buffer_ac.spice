@@ -89,3 +89,8 @@ ccm3 inm_cm3 cm 1
 cadc_cm3 out_cm3 0 2p
 
 .include measure_buffer_ac.spice
+
+* loop gain and phase for the datasheet's plot
+.control
+wrdata buffer_loop.txt db_load1 ph_load1 db_load2 ph_load2 db_load3 ph_load3
+.endc

@@ -37,3 +37,8 @@ vtm tm_logic 0 dc 0
 vsource source 0 pwl(0 0.3 2u 0.3 2.001u 1.5 5.5u 1.5 5.501u 0.3)
 
 .include measure_settling.spice
+
+* output waveform for the datasheet's plot
+.control
+wrdata settling_out.txt v(out)
+.endc
