@@ -185,6 +185,22 @@ def test_direct_difference_of_slope_and_pedestal():
     assert found["pedestal_delta_mv"] == pytest.approx(0.5, rel=1e-9)
 
 
+def test_differences_read_as_readings(tmp_path):
+    text = readings_text(CASES_FALLING, held=True)
+    relative = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[0] == "reading":
+            volts = float(words[2])
+            line = f"difference {words[1]} {volts} {float(words[3]) - volts:.9g}"
+        elif words[0] == "held":
+            volts = float(words[1])
+            line = f"held_difference {volts} {words[2]} {float(words[3]) - volts:.9g} {words[4]} {float(words[5]) - volts:.9g}"
+        relative.append(line)
+    absolute = printed(run(text, tmp_path, "--direct").stdout)
+    assert printed(run("\n".join(relative) + "\n", tmp_path, "--direct").stdout) == pytest.approx(absolute, abs=1e-6)
+
+
 def test_simulation_log(tmp_path):
     text = readings_text(CASES_FALLING, held=True)
     chatter = ["Circuit: densh dc meter readings", "observe_low = 2.991e-01 from= 2.0e-06 to= 3.0e-06", "reading the netlist"]

@@ -85,24 +85,29 @@ def parse(lines, log=False):
             if not 0 <= hold <= window < period:
                 raise ReadingError(f"line {line_number}: {mode} timing needs 0 <= hold <= window < period")
             timing[mode] = Timing(period, hold, window)
-        elif kind == "reading" and len(fields) == 3:
+        elif kind in ("reading", "difference") and len(fields) == 3:
             mode = fields[0]
             if mode not in MODES:
                 raise ReadingError(f"line {line_number}: unknown mode '{mode}'")
             volts = number(fields[1], "input", line_number)
-            average = number(fields[2], f"{mode} reading", line_number)
+            average = number(fields[2], f"{mode} {kind}", line_number)
+            if kind == "difference":
+                average += volts
             key = (mode, input_key(volts))
             if key in averages:
                 raise ReadingError(f"line {line_number}: {mode} reading at {volts:g} V is given twice")
             averages[key] = average
-        elif kind == "held" and len(fields) == 5:
+        elif kind in ("held", "held_difference") and len(fields) == 5:
             volts = number(fields[0], "input", line_number)
-            values = tuple(number(word, "held output", line_number) for word in fields[1:])
-            if not values[0] < values[2]:
+            start_time, start, end_time, end = (number(word, "held output", line_number) for word in fields[1:])
+            if kind == "held_difference":
+                start += volts
+                end += volts
+            if not start_time < end_time:
                 raise ReadingError(f"line {line_number}: held output times must rise")
             if input_key(volts) in held:
                 raise ReadingError(f"line {line_number}: held output at {volts:g} V is given twice")
-            held[input_key(volts)] = values
+            held[input_key(volts)] = (start_time, start, end_time, end)
         else:
             raise ReadingError(f"line {line_number}: cannot read '{line.strip()}'")
 
@@ -235,7 +240,17 @@ def report(readings, compare=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="held value, gain error, pedestal and droop from dc meter readings of the test bus")
+    parser = argparse.ArgumentParser(
+        description="held value, gain error, pedestal and droop from dc meter readings of the test bus",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        epilog="""lines of a readings file (volts, seconds, ohms and farads):
+  meter_ohm R                          meter input resistance, at least 10 GOhm
+  bus_farad C                          test bus capacitance
+  timing MODE PERIOD HOLD WINDOW       observe and test: period, rd closes, tm closes
+  reading MODE INPUT AVERAGE           meter average over whole periods
+  difference MODE INPUT DIFFERENCE     the same, less the input
+  held INPUT TIME OUTPUT TIME OUTPUT   held output at two times of a test period (--direct)
+  held_difference INPUT TIME DIFFERENCE TIME DIFFERENCE""")
     parser.add_argument("readings", help="readings file, or a simulation log with --log")
     parser.add_argument("--log", action="store_true", help=f"read only the lines that start with '{PREFIX}'")
     parser.add_argument("--direct", action="store_true", help="compare with the held output taken from the waveform")
