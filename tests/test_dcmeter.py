@@ -245,3 +245,37 @@ def test_missing_file_fails(tmp_path):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "cannot read" in done.stderr
+
+
+# the bench's measure file on a stand-in test bus, read back through the routine
+BENCH_CASES = {
+    "dcmeter_known": {"slope_error_pct": -0.5, "pedestal_mv": -1.0, "droop_signed_mv": 1.92,
+                      "direct_slope_error_pct": -0.5, "direct_pedestal_mv": -1.0, "direct_droop_signed_mv": 1.92},
+    "dcmeter_swapped": {"slope_error_pct": 0.166667, "pedestal_mv": 0.5, "droop_signed_mv": -1.92,
+                        "direct_slope_error_pct": 0.166667, "direct_pedestal_mv": 0.5, "direct_droop_signed_mv": -1.92},
+}
+
+
+def bench_run(case, tmp_path):
+    simulated = subprocess.run(["ngspice", "-b", f"{case}.cir"], cwd=CASES, capture_output=True, text=True, timeout=120)
+    log = tmp_path / f"{case}.log"
+    log.write_text(simulated.stdout)
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "dcmeter.py"), "--log", "--direct", str(log)],
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("case", sorted(BENCH_CASES))
+def test_bench_measures(case, tmp_path):
+    done = bench_run(case, tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = printed(done.stdout)
+    for name, value in BENCH_CASES[case].items():
+        assert found[name] == pytest.approx(value, abs=1e-4), name
+    for name in ("gain_error_delta_pct", "pedestal_delta_mv", "droop_delta_mv"):
+        assert found[name] < 1e-4, name
+
+
+def test_bench_without_held_output_fails(tmp_path):
+    done = bench_run("dcmeter_missing", tmp_path)
+    assert done.returncode != 0
+    assert "held_difference failed" in done.stderr

@@ -84,4 +84,4 @@ def test_absent_gate_counts_as_wrong():
 
 
 def test_every_case_is_used():
-    assert {path.stem for path in CASES.glob("*.cir")} == set(EXPECTED) | set(MISSING) | {"startup_gate_missing"}
+    assert {path.stem for path in CASES.glob("*.cir")} == set(EXPECTED) | set(MISSING) | {"startup_gate_missing", "dcmeter_known", "dcmeter_swapped", "dcmeter_missing"}

@@ -1,0 +1,6 @@
+held 0.2995 V rising 60 uV/us at 0.3 V and 1.5015 V falling 30 uV/us at 1.5 V
+.param held_low=0.2995 rate_low=-60 held_high=1.5015 rate_high=30
+.include dcmeter_standin.spice
+vout out 0 pwl(0 {held_low} 34u {held_low} 66u {test_end_low} 98.5u {held_high} 99u {held_high} 131u {test_end_high} 131.01u {test_end_high})
+.include ../../benches/measure_dcmeter.spice
+.end
