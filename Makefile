@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all cosim lint layout layout-plot test channel technique crossings clean
+.PHONY: all cosim lint layout layout-plot test channel technique crossings sequencer flow clean
 
 all: lint cosim layout
 
@@ -46,6 +46,23 @@ $(BUILD)/densh_core.schematic.spice: $(CORE_SCHEMATIC)
 
 clean:
 	rm -rf $(BUILD)
+
+# sequencer testbench around the model (Verilator) and reset test (Icarus), built in the sign-off run folder when there is one
+SEQ_BENCH_DIR := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/sequencer)
+SEQ_BENCH_SOURCES := verify/densh_seq_tb.sv rtl/densh_seq.sv model/densh_model.sv
+
+sequencer:
+	rm -rf $(SEQ_BENCH_DIR)/bench $(SEQ_BENCH_DIR)/reset
+	mkdir -p $(SEQ_BENCH_DIR)/bench $(SEQ_BENCH_DIR)/reset
+	verilator --binary --timing --top-module densh_seq_tb -Mdir $(SEQ_BENCH_DIR)/bench -o densh_seq_tb -j 2 \
+	  $(SEQ_BENCH_SOURCES) > $(SEQ_BENCH_DIR)/bench/build.log 2>&1 || { cat $(SEQ_BENCH_DIR)/bench/build.log; exit 1; }
+	set -o pipefail; $(SEQ_BENCH_DIR)/bench/densh_seq_tb | tee $(SEQ_BENCH_DIR)/bench/run.log
+	iverilog -g2012 -o $(SEQ_BENCH_DIR)/reset/densh_seq_reset_tb.vvp verify/densh_seq_reset_tb.sv rtl/densh_seq.sv
+	set -o pipefail; vvp -n $(SEQ_BENCH_DIR)/reset/densh_seq_reset_tb.vvp | tee $(SEQ_BENCH_DIR)/reset/run.log
+
+# the sequencer through the stock OpenROAD flow, with slack, power and violation counts
+flow:
+	flow/run.sh
 
 test:
 	python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
