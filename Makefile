@@ -5,7 +5,8 @@ COSIM := $(BUILD)/seq/densh_seq_cosim.so
 CONFIG := signoff/densh.toml
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
-export PDK_ROOT PYTHON_EXE
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT PYTHON_EXE FLOW_HOME
 
 .PHONY: all cosim lint layout layout-plot test channel technique crossings sequencer flow clean
 

@@ -35,6 +35,14 @@ slack = {}
 for kind in ("setup", "hold"):
     for corner in ("slow", "fast"):
         slack[kind, corner] = last_number(report, rf"{kind}_slack_{corner}_ns = (-?[\d.]+)")
+# an unconstrained design reports an infinite slack, and an unread activity file leaves default toggles
+for key, value in slack.items():
+    if not -62.5 < value < 62.5:
+        sys.exit(f"{key} slack of {value} ns: no constrained path")
+if re.search(r"unconstrained|unclocked", report.read_text()):
+    sys.exit("check_setup found paths without a constraint")
+if last_number(report, r"Annotated (\d+) pin activities") < 100:
+    sys.exit("switching activity not read")
 power = {corner: last_number(report, rf"power_{corner}_uw = ([\d.]+)") for corner in ("typ", "slow", "fast")}
 cells = int(last_number(report, r"\n\s*Total\s+(\d+)") - last_number(report, r"Fill cell\s+(\d+)"))
 area = last_number(report, r"Design area ([\d.]+) um\^2")

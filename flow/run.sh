@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# densh_seq through the stock ORFS flow on ihp-sg13g2, then slack, power and violation counts
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -40,6 +40,8 @@ module densh_seq_reset_tb;
   int unknowns = 0;
   int samples = 0;
 
+  // $isunknown of a concatenation returns 1 in Icarus 13 even when every bit is known,
+  // so the reduction xor carries any x or z instead
   task automatic look(input string when);
     samples++;
     if ((^{az, smp, rst, rd, tm, ready}) === 1'bx) begin
