@@ -30,5 +30,5 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl
 
-# metal fill from the platform's rules, for the global density checks
+# metal fill from the platform's rules, as the chip will carry it
 export USE_FILL = 1
