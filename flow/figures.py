@@ -34,7 +34,7 @@ report = work / "report.log"
 slack = {}
 for kind in ("setup", "hold"):
     for corner in ("slow", "fast"):
-        slack[kind, corner] = last_number(report, rf"{kind}_slack_{corner}_ns = (-?[\d.]+)")
+        slack[kind, corner] = last_number(report, rf"(?m)^{kind}_slack_{corner}_ns = (\S+)$")
 # an unconstrained design reports an infinite slack, and an unread activity file leaves default toggles
 for key, value in slack.items():
     if not -62.5 < value < 62.5:
