@@ -42,10 +42,11 @@ module densh_model #(
   // charge balance at y and at x with the bus (Section IV, equations 5 and 6):
   //   Cinput y + Csh1 (y - x) = qy
   //   Csh1 (x - y) + Csh2 (x - z) + cp x = qx, with z = -Gain y
-  // Solved for a sample of vin this is equation 8,
-  //   x = vin + ((Csh1 + Cinput) (Cp (vref - vin) + dQx) - (Gain Csh2 - Csh1) dQy) / D
-  //   D = Gain Csh1 Csh2 + (Csh1 + Cinput) (Csh2 + Cp) + Csh1 Cinput
-  // Note that the printed equation 8 gives the Cp term the opposite sign and D a term Csh1^2 more.
+  // az opens while smp still holds x at vin, and z stays near the trip point until smp opens,
+  // since the open-loop amplifier only integrates onto Csh2. Solved for a sample of vin,
+  //   x = vin + ((Csh1 + Cinput) (dQx + Cp (vref - vin)) - Gain Csh2 dQy) / D
+  //   D = Gain Csh1 Csh2 + (Csh1 + Cinput) (Csh1 + Csh2 + Cp) - Csh1^2
+  // Note that the printed equation 8 gives the Cp term the opposite sign and D no -Csh1^2 term.
   function automatic real hold_x(input real qx, input real qy, input real cp);
     real a11, a12, a21, a22;
     a11 = Csh1 + Csh2 + cp;
@@ -67,10 +68,10 @@ module densh_model #(
       charge_y = -Csh1 * vin + ChargeY;
     end
 
-    // smp opens: x floats with the charge that the open-loop amplifier left on it
+    // smp opens: x floats, and ChargeX includes what z drifted open loop since az opened
     if (smp_last && !smp) begin
       y = (y_charge() + Csh1 * vin) / (Csh1 + Cinput);
-      z = -Gain * y;
+      z = 0.0;
       charge_x = Csh1 * (vin - y) + Csh2 * (vin - z) + ChargeX;
       floating = 1'b1;
     end
