@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all cosim lint layout layout-plot test channel technique crossings clean
+.PHONY: all cosim lint layout layout-plot test channel technique crossings model-record clean
 
 all: lint cosim layout
 
@@ -67,3 +67,10 @@ crossings: cosim layout
 # main job: the channel at tt, held values against inputs
 channel: cosim layout
 	signoff sim $(CONFIG) channel --corner tt --out $(BUILD)/sim/channel
+
+# the model's linearity over 61 inputs and a mux parasitic of 0 to 2 pF, with the parameters of the tt model bench
+model-record: cosim layout
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/sim/model
+	set -o pipefail; python3 tools/model_record.py $(BUILD)/sim/model/spec/model/tt/command.log doc/model_linearity.png \
+	  $(BUILD)/model_record | tee $(BUILD)/model_record.log
