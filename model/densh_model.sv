@@ -39,7 +39,9 @@ module densh_model #(
   logic smp_last;
   logic rd_last;
 
-  // charge balance at y and at x with the bus (Section IV, equations 5 and 6):
+  // charge balance at y and at x with the bus, after equations 5 and 6 in Section IV of
+  // "A CMOS Miller Hold Capacitance Sample-and-Hold Circuit to Reduce Charge Sharing Effect
+  // and Clock Feedthrough" (Xu and Friedman):
   //   Cinput y + Csh1 (y - x) = qy
   //   Csh1 (x - y) + Csh2 (x - z) + cp x = qx, with z = -Gain y
   // az opens while smp still holds x at vin, and z stays near the trip point until smp opens,
