@@ -234,7 +234,8 @@ def main():
         print(f"model bench failed: {error}")
         return 1
 
-    print("source of the parameters: extracted hold core (gain, capacitances, charges, leakage, bus)")
+    print("source of the parameters: extracted hold core in hold (gain, Csh2, Cinput, charges, leakage) and with rd open (bus)")
+    print("Csh1 is taken as 4 of the 12 units of Csh2, and Cinput counts the layout's y to z coupling (1 + gain) times")
     print("source of the buffer line: schematic buffer, dc sweep of 0.3 to 1.5 V")
     print("figures without model, extracted or schematic in their name compare the model with the extracted channel")
     for line in printed_lines(parameters):
