@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT PYTHON_EXE FLOW_HOME
 
-.PHONY: all cosim lint layout layout-plot datasheet-plots test channel technique crossings sequencer flow clean
+.PHONY: all cosim lint layout layout-plot datasheet-plots test channel technique crossings sequencer flow model-record clean
 
 all: lint cosim layout
 
@@ -92,3 +92,10 @@ crossings: cosim layout
 # main job: the channel at tt, held values against inputs
 channel: cosim layout
 	signoff sim $(CONFIG) channel --corner tt --out $(BUILD)/sim/channel
+
+# the model's linearity over 61 inputs and a mux parasitic of 0 to 2 pF, with the parameters of the tt model bench
+model-record: cosim layout
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/sim/model
+	set -o pipefail; python3 tools/model_record.py $(BUILD)/sim/model/spec/model/tt/command.log doc/model_linearity.png \
+	  $(BUILD)/model_record | tee $(BUILD)/model_record.log
