@@ -36,6 +36,9 @@ Settling at slow_hot
 
    The az switch is now a transmission gate (nmos and pmos of 1u/0.45u), each half with a half-size dummy driven by the other half's gate. The pmos has 2.4 V of drive at the trip point. Settling at slow_hot is 0.055 mV on the schematic and 0.052 mV on the extracted core. The buffer was not changed, so the change leaves observe_ready where it was on the schematic (1.47 mV at slow_hot); the values on the extracted core are in the README.
 
+Test mux charge on the floating test bus
+   The DC-meter routine first read -0.63 mV of droop over 32 us at 0.3 V on fast_hot, where the held output falls by 0.17 mV, so the dcmeter_droop row missed with 0.800 mV. When tm opens at the start of each period the test mux left -0.53 mV of channel charge on the floating 10 pF bus at 0.3 V (almost none at 1.5 V). The observe-mode average carries it for 750 ns of every 1 us, the test-mode average for 0.75 us of 32.5 us, so the routine took it for droop. Half-size dummies on the bus side of the mux, driven from the opposite gate, take the charge back. The routine's droop is now within 0.069 mV of the held output's and its gain error within 0.0023 percentage point (``signoff sim signoff/densh.toml dcmeter --corner fast_hot``, extracted core).
+
 Hold amplifier gain window and diode resistance
    With one tail source only the device on the rail side has gain at DC, so the trip point sits one gate-source voltage below vdd. At fast_hot the pmos cascode then leaves z only 0.13 V of high gain above the trip point (55.5 dB at +0.3 V), and the 60 uA budget gives a diode of 5.3 to 6.8 kOhm. Nmos-input versions had a trip point near 0.8 V at fast_hot and lost gain on the low side even at tt. The rows that these budgets serve (gain error, INL, settling) are met, and the two budgets stay open.
 
