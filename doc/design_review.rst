@@ -19,7 +19,7 @@ Plan review
      - Observe mode, perfect channel at 1.5 V. The bus floats at the old held value from rd opening until rst closes, so a meter average over the whole hold reads 1.575 V, and a buffer offset reads as droop.
      - serious
      - tm closes 250 ns into the hold and opens with rd, so the test bus carries only the settled output. The test routine works from the window times (0.469 us and 16.49 us) and solves for the held value and the droop rate.
-     - The sequencer makes the window (``rtl/densh_seq.sv``). The test routine and its tests are open (``dcmeter_routine``).
+     - The sequencer makes the window (``rtl/densh_seq.sv``). The test routine ``tools/dcmeter.py`` is tested on synthetic test-bus waveforms with the float, an offset, a droop and the meter load (``tests/test_dcmeter.py``). The dcmeter bench runs the channel with the extracted core in observe and test mode at fast_hot and holds the routine to the held output (own rows dcmeter_droop and dcmeter_gain_error).
    * - DR-2
      - fast_hot, 1.5 V input. With 1.8 pF of Csh2, z moves 0.35 V in hold plus the open-loop drift and leaves the amplifier's high-gain window.
      - serious
@@ -34,7 +34,7 @@ Plan review
      - Normal mode, observe asserted while ready is high. If tm followed at once, the 2 pF output would share with the 10 pF test bus while the ADC converts.
      - moderate
      - observe and test are registered at the start of a period, and ready stays low for the first period after a mode change or reset release.
-     - modes bench at every corner (own rows mode_change and mode_ready). The sequencer testbench is open.
+     - modes bench at every corner (own rows mode_change and mode_ready). The sequencer testbench changes mode in every half clock of each period and checks ready (row sequencer_bench).
    * - DR-5
      - vdd at 3.3 V with vddl at 0. Both pull-downs of every level shifter are off, the latches float and half of each transmission gate conducts from vin to vref.
      - moderate
@@ -82,7 +82,7 @@ Second review
      - A 10 MOhm meter on the 10 pF test bus decays it by 0.28 % in observe mode and hardly at all in test mode, which the routine reads as -8 mV of droop.
      - moderate
      - The meter input must be at least 10 GOhm, or the routine takes the meter resistance and corrects for the decay. Its test waveforms include that load.
-     - Not built yet (``dcmeter_routine``).
+     - The routine takes the meter resistance and the bus capacitance, corrects the decay while the bus floats and refuses a meter under 10 GOhm. Its tests include the meter load and show that the correction matters (``tests/test_dcmeter.py``). The dcmeter bench loads the test bus with 10 GOhm.
    * - SR-4
      - The startup check asked that no switch conducts until reset is released, while the reset state closes smp, rst and az. A correct sequencer failed it, and one that satisfied it left y floating.
      - moderate
@@ -157,11 +157,11 @@ Review of the first channel
    * - RV-5
      - The power row counts both supplies but not the sequencer, which runs in co-simulation.
      - minor
-     - The flow's power report of the placed sequencer is to be added to the documented power.
-     - Open until the sequencer's flow exists (``signoff/pending``, flow rows).
+     - The flow reports the routed sequencer's power at 16 MHz (24.7 uW at the typical library corner, with the switching of a gate-level run in normal mode), and the README adds it to the transistor power.
+     - ``flow/run.sh`` through the flow bench (rows flow_violations, flow_setup_slack and flow_hold_slack).
 
-Review of the plan for the drawn core
--------------------------------------
+Review of the plan for the drawn core, the model and the logic
+--------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,21 @@ Review of the plan for the drawn core
      - serious
      - The measurements probe the flat names (xdut.xcore.xswitches_az_n), and the channel and start-up benches were run on the extraction before the whole run.
      - Channel and start-up benches on the extracted core (rows nonoverlap and startup_order).
+   * - RI-2
+     - The second circuit fault was to tie a cascode gate wrong in the hold amplifier's schematic. Once the core is drawn the channel simulates its extraction, so the patch changes nothing that a row reads.
+     - serious
+     - The fault is planted in the buffer, which stays schematic and gives the model its gain and offset. Its first-stage mirror output is wired as a second diode.
+     - Fault buffer_mirror_output_diode, caught by the gain_error row (1.22 % at tt against 0.5 %). By hand on a patched copy at tt the model bench's buffer gain falls from 0.99996 to 0.98947, and the model's gain error moves from -0.029 % to -1.078 %.
+   * - RI-3
+     - Both sides of model_agreement are about 0.03 % against a 0.1 percentage-point bar, so a model without the Cp term, with A wrong by a factor of 5 or with the Cp term of the wrong sign still agrees.
+     - serious
+     - The model bench also prints both signed gain errors and the largest per-input difference of held error with each side's error at 0.9 V removed, held to 55 uV by an own row. A model with A halved or doubled, or with the Cp sign swapped, reads 71 uV or more at every corner.
+     - Model bench at every corner (rows model_agreement and model_held_error) and ``tests/test_model_compare.py``, which runs the model with the tt parameters, with A halved and doubled and with Cbus negated and zero.
+   * - RI-4
+     - signoff runs only benches that a row names, and at tt the droop is near 1 uV, so a routine that doubles or negates droop would agree.
+     - moderate
+     - The dcmeter bench runs at fast_hot and prints the routine's figures beside those of the held output, with own rows on the differences.
+     - Rows dcmeter_droop (at most 0.1 mV) and dcmeter_gain_error (at most 0.05 percentage point) at fast_hot.
    * - RI-5
      - A command bench of the analog configuration must read the netlist, so a GDS-only rule script fails there, and a patched layout script without a build step leaves the clean GDS in the fault's copy.
      - moderate

@@ -77,3 +77,19 @@ Layout
 
 z split at the amplifier
    The first core assembly failed LVS with z in three pieces. The z line from the switches stopped under the metal5 hop across y, below the stub from the amplifier's z pin, so the two never touched. The line now runs up to the stub and the hop starts there. The hop's metal4 landing pads also broke M4.d (minimum area) until they were drawn as 0.4 um squares.
+
+Model
+-----
+
+Open-loop drift before smp opens
+   The first model let z settle to -A y between az opening and smp opening, so the charge that az leaves on y dropped out of the held value and the model showed no pedestal. On the extracted core z moves only about 20 mV in that half clock, against about 220 mV fully settled, because the open-loop amplifier integrates onto Csh2. The model now keeps z at the trip point when smp opens, and ChargeX takes what z drifted. Its pedestal is then within 11 uV of the extracted channel at every corner.
+
+Input capacitance of the hold amplifier
+   The model bench measures 1.3 to 2.0 pF at y where the plan budgets 30 fF for the amplifier's input. The 0.42 fF that the extraction finds between y and z acts at y as 1 + A times itself. It more than doubles the Cp term of the gain error, to about 0.025 % on the bus at tt, and the gain error rows stay met. The model carries it in Cinput, so model and extraction agree.
+
+Logic
+-----
+
+Unknown check in Icarus
+   Icarus 13 returned 1 from ``$isunknown`` on a concatenation whose every bit was known, so the reset test counted unknowns that were not there. It tests a reduction XOR of the outputs instead, which is unknown exactly when a bit is.
+

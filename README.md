@@ -2,7 +2,7 @@
 
 DENSH is the sample-and-hold channel of the housekeeping ADC on an IHP SG13G2 power-management chip. It samples divided rail and battery voltages of 0.3 to 1.5 V at 1 MS/s and holds each one for 500 ns at the ADC input. The hold capacitance is split into Csh1 (1 pF) and Csh2 (3 pF) around a cascode inverting amplifier, after Xu and Friedman, "A CMOS Miller Hold Capacitance Sample-and-Hold Circuit to Reduce Charge Sharing Effect and Clock Feedthrough", Sections IV and V. In hold the Miller loop keeps the hold node still while the mux bus takes its share of the charge, so the error from the bus parasitic Cp falls to Cp (Vref - Vin) / (A Csh2), and the injection of the track switch is divided by the amplifier gain A.
 
-The channel is hand-written SPICE on sg13_hv devices and cap_cmim capacitors, with a SystemVerilog sequencer that is co-simulated through Verilator. The hold core (switches, amplifier, capacitor array and bias) is drawn in Magic from the kit's device generators by `layout/densh_core.tcl`, and every channel bench simulates its extraction. The buffer and the test mux stay schematic, with estimated wire loads.
+The channel is hand-written SPICE on sg13_hv devices and cap_cmim capacitors, with a SystemVerilog sequencer that is co-simulated through Verilator. The hold core (switches, amplifier, capacitor array and bias) is drawn in Magic from the kit's device generators by `layout/densh_core.tcl`, and every channel bench simulates its extraction. The buffer and the test mux stay schematic, with estimated wire loads. A real-number SystemVerilog model takes its parameters from block simulations at each corner and is compared with the extracted channel, and `tools/dcmeter.py` turns slow DC-meter readings of the test bus into gain error, pedestal and droop for production test.
 
 ```
             1k             smp               rd
@@ -25,15 +25,13 @@ The capacitor array is on the east, with Csh1 in the centre of a 4 x 4 common-ce
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 6d7285d on 2026-12-25 (`signoff run signoff/densh.toml -j 8` and `signoff run signoff/densh_core.toml -j 8`). Rows marked extracted ran with the extracted hold core in the channel and the buffer, test mux and phase drivers as schematics. Rows marked schematic come from benches that include the blocks directly. signoff's own table calls the mixed channel runs "schematic"; the run decks hold the extracted core. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives), fast_hot (ff, 3.6 V, 125 C, bcs passives) and slow_hot (ss, 3.6 V, 125 C, wcs passives).
+The figures come from `.ci/run` on a clean clone of commit fd323fa on 2026-12-25 (`signoff run` of `signoff/densh.toml` and `signoff/densh_core.toml`, 8 cores). Rows marked extracted ran with the extracted hold core in the channel and the buffer, test mux and phase drivers as schematics. Rows marked schematic come from benches that include the blocks directly. signoff's own table calls the mixed channel runs "schematic", although the run decks hold the extracted core. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives), fast_hot (ff, 3.6 V, 125 C, bcs passives) and slow_hot (ss, 3.6 V, 125 C, wcs passives).
 
 | Row | Limit | Netlist | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
-| function_tt, worst held error | at most 30 mV | extracted | 0.234 mV | | | |
 | function, worst held error | at most 30 mV | extracted | 0.234 mV | 0.197 mV | 0.253 mV | 0.220 mV |
 | startup, first held sample | at most 30 mV | extracted | 0.157 mV | 0.334 mV | 0.132 mV | 0.167 mV |
-| gain_error | at most 0.5 % | extracted | 0.0277 % | 0.0232 % | 0.0337 % | 0.0249 % |
-| gain_error_stretch | at most 0.2 % | extracted | 0.0277 % | 0.0232 % | 0.0337 % | 0.0249 % |
+| gain_error (stretch 0.2 %) | at most 0.5 % | extracted | 0.0277 % | 0.0232 % | 0.0337 % | 0.0249 % |
 | inl | at most 0.6 mV | extracted | 0.0091 mV | 0.0093 mV | 0.0086 mV | 0.0159 mV |
 | settling | at most 0.5 mV | extracted | 0.034 mV | 0.009 mV | 0.109 mV | 0.052 mV |
 | droop | at most 4 mV | extracted | | | 0.789 mV | |
@@ -43,28 +41,14 @@ The figures come from `.ci/run` on a clean clone of commit 6d7285d on 2026-12-25
 | hold_loop_pm | at least 55 deg | schematic | 70.8 deg | 71.3 deg | 69.7 deg | 71.7 deg |
 | power | at most 1.0 mW | extracted | 0.633 mW | | | |
 | noise (stretch, estimate) | at most 120 uV | schematic | 299 uV (missed) | 258 uV (missed) | 335 uV (missed) | 341 uV (missed) |
+| model_agreement, model less extracted gain error | at most 0.1 pp | model and extracted | 0.0017 pp | 0.0007 pp | 0.0065 pp | 0.0029 pp |
 | core_gain_error, core alone | at most 0.5 % | extracted | 0.0257 % | 0.0201 % | 0.0356 % | 0.0232 % |
-| model_agreement | at most 0.1 % | | not built | | | |
-| sequencer_bench, sequencer_reset | 0 | | not built | | | |
-| flow rows | 0 violations, slack at least 0 | | not built | | | |
+| sequencer_bench, failures | 0 | RTL around the model | 0 | | | |
+| sequencer_reset, unknown outputs | 0 | RTL in Icarus | 0 | | | |
+| flow_violations | 0 | routed | 0 | | | |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | routed, slow and fast Liberty | 17.88 ns, 0.195 ns | | | |
 
-The drawn core passes the kit's DRC with zero errors and matches its schematic in LVS (`signoff/densh_core.toml`, SIGNOFF PASS). In the 30 mismatch samples the gain error stays within 0.021 to 0.024 % and the pedestal within -3.9 to 1.9 mV. The project adds nine rows of its own.
-
-| Row | Limit | Netlist | tt | slow_cold | fast_hot | slow_hot |
-|---|---|---|---|---|---|---|
-| nonoverlap at the switch gates | at least 10 ns | extracted | 30.7 ns | 30.5 ns | 30.7 ns | 30.5 ns |
-| startup_order, switches in the wrong state | 0 | extracted | 0 | 0 | 0 | 0 |
-| amp_gain_window, lowest gain over trip +/- 0.3 V | at least 66 dB | schematic | 68.4 dB | 72.1 dB | 55.5 dB (missed) | 64.1 dB (missed) |
-| amp_diode | at most 2.5 kOhm | schematic | | 5.26 kOhm (missed) | | |
-| mode_change, held error at ready when observe is asserted | at most 0.5 mV | extracted | 0.093 mV | 0.082 mV | 0.135 mV | 0.076 mV |
-| observe_ready, held error at ready in observe mode, test bus at the other end of the range | at most 0.5 mV | extracted | 0.241 mV | 0.375 mV | 0.836 mV (missed) | 1.475 mV (missed) |
-| mode_ready, ready in the wrong state after a mode change | 0 | extracted | 0 | 0 | 0 | 0 |
-| lu_b, N+ areas farther than 20 um from a substrate tie | 0 | layout | 0 | | | |
-| wide_space, spaces beside wide lines under the rule | 0 | layout | 0 | | | |
-
-The settling row at slow_hot was first 0.413 mV on the schematic. The held bus itself was high, because the nmos az switch had almost no gate drive at the amplifier's trip point, 1.1 V under vdd, and y had not settled when az opened. The az switch is now a transmission gate with a half-size dummy on each half, which brought settling at slow_hot to 0.052 mV. The buffer was not changed, so observe_ready still misses at fast_hot and slow_hot (Design failures, Buffer recovery from the test bus).
-
-The power figure counts both supplies and the 10 uA bench current, but not the sequencer, which runs in co-simulation. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. It adds the noise left on x - y when az opens in track (158 uV at tt, source, smp, the amplifier as a diode and az), the core's noise at the bus in hold (203 uV) and the buffer's own noise (153 uV). The lu_b and wide_space rows come from the project's own script, `tools/layout_rules.py`, on the core's GDS. Every row that is not met or not built is listed with its reason in `signoff/pending`, which CI prints.
+The drawn core passes the kit's DRC with zero errors and matches its schematic in LVS (`signoff/densh_core.toml`, SIGNOFF PASS). The power row counts both supplies and the 10 uA bench current. The routed sequencer adds 24.7 uW at 16 MHz (the flow's power report at the typical library corner), so the channel takes 0.658 mW at tt. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. The project's own rows (non-overlap, start-up order, mode changes, the hold amplifier's budgets, the model's per-input held error, the DC-meter routine against the held output, and the layout rules) are in the datasheet's electrical table. Every row that is not met is listed with its reason in `signoff/pending`, which CI prints. These are the noise stretch row, the hold amplifier's gain window at fast_hot and slow_hot and its diode resistance at slow_cold, and observe_ready at fast_hot (0.836 mV) and slow_hot (1.476 mV) against 0.5 mV.
 
 ## The technique
 
@@ -74,7 +58,7 @@ The power figure counts both supplies and the 10 uA bench current, but not the s
 
 ## Getting started
 
-The machine needs `signoff`, ngspice 45 with d_cosim and vlnggen, Verilator, Magic, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout's Python module in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), GNU make and Python 3. `signoff` is the project's sign-off tool, and only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The machine needs `signoff`, ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Magic, Yosys, OpenROAD with the stock OpenROAD flow scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout's Python module in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), GNU make, and Python 3 with NumPy (and matplotlib for the plots). `signoff` is the project's sign-off tool, and only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the channel at tt with the co-simulated sequencer and the extracted core, which prints each held value against its input:
 
@@ -88,7 +72,9 @@ Run the tests of the project's own measurements and layout rules:
 make test
 ```
 
-`make layout` draws the hold core into `build/layout`, and `make layout-plot` redraws its picture. `.ci/run` builds everything from source, runs the tests, runs `signoff run` on every configuration in `signoff/` with `-j` set to the machine's cores, and prints the pending list. On 8 cores the whole run took 565 s (commit 6d7285d, 2026-12-25).
+`make layout` draws the hold core into `build/layout`, and `make layout-plot` redraws its picture. `make sequencer` runs the sequencer's testbench and reset test, and `make flow` takes the sequencer through the stock OpenROAD flow. `make model-record` runs the model's long linearity record, and `make datasheet-plots RUN=build/signoff/densh` draws the datasheet's plots from a whole sign-off run.
+
+`.ci/run` builds everything from source, runs the tests, runs `signoff run` on every configuration in `signoff/` with `-j` set to the machine's cores, and prints the pending list. The four planted faults (two in circuits, one in the layout, one in the sequencer) are caught there. On 8 cores the whole run took 1125 s (commit fd323fa, 2026-12-25).
 
 ## Contents
 
@@ -97,11 +83,14 @@ make test
 | `spice/` | the blocks, one subcircuit a file |
 | `layout/` | the Magic script that draws the hold core |
 | `rtl/` | the sequencer and its co-simulation wrapper |
+| `model/` | the real-number model of the channel and its testbench |
+| `verify/` | the sequencer's self-checking testbench, its reset test and the activity run of the flow |
+| `flow/` | the sequencer's OpenROAD flow script, its settings and its SDC |
 | `benches/` | ngspice testbenches, their shared fixtures and the measurement files that they include |
 | `compare/` | the plain-hold channel used only by `make technique` |
 | `signoff/` | the sign-off configurations (`densh.toml` for the channel, `densh_core.toml` for the drawn core), the locked limits and the pending list |
-| `tests/` | known-answer tests of the measurements (`tests/cases/`) and of the layout rule script, and the planted faults (`tests/faults/`) |
-| `tools/` | the layout rule script and the plot scripts of `make technique` and `make layout-plot` |
+| `tests/` | known-answer tests of the measurements, the model comparison, the DC-meter routine, the flow's figures and the layout rule script (inputs in `tests/cases/`), and the planted faults (`tests/faults/`) |
+| `tools/` | the DC-meter routine, the model bench, the layout rule script and the plot scripts |
 | `doc/` | datasheet, design review, failure notes, crossing runs |
 
-The datasheet (`doc/datasheet.rst`) gives ports, timing, blocks and the layout. `doc/design_review.rst` keeps the reviews of the plan and of the first channel, `doc/failures.rst` the design failures met on the way, and `doc/crossings.rst` the runs at the crossings of the specification's ranges.
+The [datasheet](doc/datasheet.rst) gives ports, timing, modes, the electrical table with every row at every corner, the model, the production test routine, the blocks and the layout. `doc/design_review.rst` keeps the reviews of the plan and of the first channel, `doc/failures.rst` the design failures met on the way, and `doc/crossings.rst` the runs at the crossings of the specification's ranges.
