@@ -40,7 +40,13 @@ Test mux charge on the floating test bus
    The DC-meter routine first read -0.63 mV of droop over 32 us at 0.3 V on fast_hot, where the held output falls by 0.17 mV, so the dcmeter_droop row missed with 0.800 mV. When tm opens at the start of each period the test mux left -0.53 mV of channel charge on the floating 10 pF bus at 0.3 V (almost none at 1.5 V). The observe-mode average carries it for 750 ns of every 1 us, the test-mode average for 0.75 us of 32.5 us, so the routine took it for droop. Half-size dummies on the bus side of the mux, driven from the opposite gate, take the charge back. The routine's droop is now within 0.069 mV of the held output's and its gain error within 0.0023 percentage point (``signoff sim signoff/densh.toml dcmeter --corner fast_hot``, extracted core).
 
 Hold amplifier gain window and diode resistance
-   With one tail source only the device on the rail side has gain at DC, so the trip point sits one gate-source voltage below vdd. At fast_hot the pmos cascode then leaves z only 0.13 V of high gain above the trip point (55.5 dB at +0.3 V), and the 60 uA budget gives a diode of 5.3 to 6.8 kOhm. Nmos-input versions had a trip point near 0.8 V at fast_hot and lost gain on the low side even at tt. The rows that these budgets serve (gain error, INL, settling) are met, and the two budgets stay open.
+   With one tail source only the device on the rail side has gain at DC, so the trip point sits one gate-source voltage below vdd. At fast_hot the pmos cascode then leaves z only 0.13 V of high gain above the trip point (55.5 dB at +0.3 V), while 0.6 V is left below it. The 60 uA budget gives a diode of 5.3 to 6.8 kOhm, which is 1/gm of the pmos gain device alone. Nmos-input versions had a trip point near 0.8 V at fast_hot and lost gain on the low side even at tt. Three attempts to centre the trip point in the window were run with ``signoff sim signoff/densh.toml amp_dc`` at the four corners on a copy of the schematic, each with the pmos gain device (8u/0.7u) changed so that it needs more gate voltage:
+
+   1. 8u/1.0u: the lowest gain rose to 62.2 dB at fast_hot and 65.5 dB at slow_hot but fell to 67.4 dB at tt, and the diode grew to 5.9 kOhm at slow_cold and 8.6 kOhm at fast_hot. The input capacitance rose to 33 to 37 fF, over its 30 fF budget.
+   2. 4u/0.7u: the gain no longer reached 66 dB at tt, fast_hot or slow_hot, because the larger overdrive leaves the gain device too little drain voltage under the cascode.
+   3. 8u/1.4u: the same as the second attempt, and 45 fF of input capacitance.
+
+   Both budgets want the gain device to carry its current with a small overdrive (gm for the diode) and a large gate voltage (room above the trip point), which one pmos device can only give at the expense of the other. A cascode inverter whose nmos and pmos inputs both carry gain, without the tail, puts the trip point near mid-supply and adds the nmos gm to the diode, and is the next step. The rows that these budgets serve (gain error, INL, settling) are met at every corner, and the two budgets stay open.
 
 Benches
 -------
