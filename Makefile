@@ -86,8 +86,8 @@ technique: cosim layout
 
 # each block's shortest bench and the channel at the corners that the ranges allow beyond the four locked ones
 crossings: cosim layout
-	signoff sim crossings/crossings.toml switches amp_dc hold_loop buffer_ac channel modes \
-	  --corner fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 3 --out $(BUILD)/sim/crossings | tee $(BUILD)/crossings.log
+	signoff sim crossings/crossings.toml switches amp_dc hold_loop buffer_ac channel modes supply_step \
+	  --corner fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 6 --out $(BUILD)/sim/crossings | tee $(BUILD)/crossings.log
 
 # main job: the channel at tt, held values against inputs
 channel: cosim layout

@@ -10,4 +10,8 @@ ibench vdd ibias dc 10u
 .include channel_loads.spice
 
 * nodes that no switch defines at the operating point, where every phase is still low
-.ic v(xdut.xcore.x)={vref} v(xdut.xcore.y)=1.5 v(bus)={vref}
+.ic v(xdut.xcore.x)={vref} v(xdut.xcore.y)={vref} v(bus)={vref}
+
+* the test bus floats behind the open test mux; without a start value the operating point
+* of some mismatch samples failed to converge and fell back to a transient one
+.ic v(tbus)={vref}

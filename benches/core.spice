@@ -30,7 +30,7 @@ xdrive_rst rst rst_logic vddl 0 sg13g2_buf_1
 xdrive_rd rd rd_logic vddl 0 sg13g2_buf_1
 
 * nodes that no switch defines at the operating point
-.ic v(xcore.x)={vref} v(xcore.y)=1.5 v(out)={vref}
+.ic v(xcore.x)={vref} v(xcore.y)={vref} v(out)={vref}
 
 * period 0 warms up at the first input, then one input per period
 vsource source 0 pwl(0 0.3 2u 0.3 2.001u 0.5 3u 0.5 3.001u 0.7 4u 0.7 4.001u 0.9 5u 0.9 5.001u 1.1 6u 1.1 6.001u 1.3 7u 1.3 7.001u 1.5)

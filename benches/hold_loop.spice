@@ -32,7 +32,7 @@ xbuf_rd_open rd_open phase_low vddl 0 sg13g2_buf_1
 * the loop is broken at the amplifier input, and the inductor sets the dc level of y from z
 xsw_c vin x_c y_c z_c bus_c vref az smp rst rd_closed vdd vddl 0 densh_switches
 xcap_c x_c y_c z_c 0 densh_caparray
-xamp_c ya_c z_c vbn vbnc vbp vbpc vdd 0 densh_amp
+xamp_c ya_c z_c vref vbp vbpc vdd 0 densh_amp
 vinject_c ya_c y_c dc 0 ac 1
 lservo_c z_c y_c 1e9
 xwire_x_c x_c 0 cparasitic c=20f
@@ -45,7 +45,7 @@ cbuffer_c bus_c 0 50f
 * rd open
 xsw_o vin x_o y_o z_o bus_o vref az smp rst rd_open vdd vddl 0 densh_switches
 xcap_o x_o y_o z_o 0 densh_caparray
-xamp_o ya_o z_o vbn vbnc vbp vbpc vdd 0 densh_amp
+xamp_o ya_o z_o vref vbp vbpc vdd 0 densh_amp
 vinject_o ya_o y_o dc 0 ac 1
 lservo_o z_o y_o 1e9
 xwire_x_o x_o 0 cparasitic c=20f

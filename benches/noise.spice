@@ -29,7 +29,7 @@ rsource_t source_t vin_t 1k
 cin_t vin_t 0 1p
 xsw_t vin_t x_t y_t z_t bus_t vref closed closed closed open vdd vddl 0 densh_switches
 xcap_t x_t y_t z_t 0 densh_caparray
-xamp_t y_t z_t vbn vbnc vbp vbpc vdd 0 densh_amp
+xamp_t y_t z_t vref vbp vbpc vdd 0 densh_amp
 xwire_x_t x_t 0 cparasitic c=20f
 xwire_y_t y_t 0 cparasitic c=4f
 xwire_z_t z_t 0 cparasitic c=15f
@@ -40,7 +40,7 @@ cp_t bus_t 0 1p
 vsource_h source_h 0 dc 0.9 ac 1
 xsw_h source_h x_h y_h z_h bus_h vref open open open closed vdd vddl 0 densh_switches
 xcap_h x_h y_h z_h 0 densh_caparray
-xamp_h y_h z_h vbn vbnc vbp vbpc vdd 0 densh_amp
+xamp_h y_h z_h vref vbp vbpc vdd 0 densh_amp
 lservo_h z_h y_h 1e9
 lhold_h x_h source_h 1e9
 xwire_x_h x_h 0 cparasitic c=20f

@@ -1,7 +1,7 @@
 Crossing runs
 =============
 
-Each block's shortest bench, the whole channel and the modes bench were run once, outside CI, at three corners that the specification's ranges allow beyond the four locked ones (tt, slow_cold, fast_hot and slow_hot). The configuration is ``crossings/crossings.toml``, which adds the corners to ``signoff/densh.toml``. The run is ``make crossings`` of 2026-12-25 on commit 7ee173e (log in ``build/crossings.log``). The channel and modes benches simulate the extracted core there, and the block benches (switches, amp_dc, hold_loop, buffer_ac) the schematic.
+Each block's shortest bench, the whole channel, the modes bench and the supply step were run once, outside CI, at three corners that the specification's ranges allow beyond the four locked ones (tt, slow_cold, fast_hot and slow_hot). The configuration is ``crossings/crossings.toml``, which adds the corners to ``signoff/densh.toml``. The run is ``make crossings`` of 2026-12-25 on commit 4876545, with the modes bench run again on commit e9f5dc2 (``signoff sim crossings/crossings.toml modes`` at the three corners), whose normal-mode copy starts from the new trip point and which read the same figures. The channel, modes and supply-step benches simulate the extracted core there, and the block benches (switches, amp_dc, hold_loop, buffer_ac) the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +39,9 @@ Each block's shortest bench, the whole channel and the modes bench were run once
      - slow_cold_bcs
      - fast_hot_wcs
    * - channel, worst held error (extracted core)
-     - 0.250 mV
-     - 0.245 mV
-     - 0.223 mV
+     - 1.379 mV
+     - 1.070 mV
+     - 1.842 mV
    * - channel, non-overlap at the switch gates
      - 30.5 ns
      - 30.5 ns
@@ -51,41 +51,65 @@ Each block's shortest bench, the whole channel and the modes bench were run once
      - 170 Ohm
      - 52 Ohm
    * - switches, az on-resistance at 0.9 V
-     - 3.7 kOhm
-     - 2.3 kOhm
-     - 2.4 kOhm
+     - 7.5 kOhm
+     - 4.7 kOhm
+     - 4.7 kOhm
    * - switches, az pedestal
-     - -0.047 mV
-     - -0.052 mV
-     - -0.068 mV
-   * - amp_dc, lowest gain over trip +/- 0.3 V
-     - 57.5 dB
-     - 72.1 dB
-     - 55.5 dB
+     - -0.94 mV
+     - -0.82 mV
+     - -1.50 mV
+   * - amp_dc, lowest gain over trip +/- 0.3 V (amp_gain_window)
+     - 75.0 dB
+     - 73.9 dB
+     - 74.7 dB
+   * - amp_dc, lowest gain over trip +/- 0.5 V (amp_gain_wide)
+     - 64.6 dB
+     - 70.4 dB
+     - 64.2 dB
    * - amp_dc, diode resistance
-     - 6.65 kOhm
-     - 5.26 kOhm
-     - 6.75 kOhm
+     - 2.49 kOhm
+     - 1.95 kOhm
+     - 2.46 kOhm
+   * - amp_dc, trip point against vdd
+     - 0.11 mV/V
+     - 0.12 mV/V
+     - 0.65 mV/V
+   * - amp_dc, amplifier current
+     - 87.0 uA
+     - 88.1 uA
+     - 88.6 uA
    * - hold_loop, phase margin
-     - 70.5 deg
-     - 70.9 deg
-     - 70.2 deg
+     - 60.9 deg
+     - 61.3 deg
+     - 65.4 deg
    * - buffer_ac, margin into 2 pF
-     - 68.8 deg
-     - 66.4 deg
-     - 81.0 deg
+     - 67.0 deg
+     - 72.9 deg
+     - 80.1 deg
    * - buffer_ac, margin onto the test bus
-     - 64.9 deg
-     - 63.9 deg
-     - 68.4 deg
-   * - modes, held error at ready in observe mode (observe_ready, extracted core)
-     - 1.017 mV (missed)
-     - 0.458 mV
-     - 2.026 mV (missed)
+     - 65.7 deg
+     - 68.5 deg
+     - 69.7 deg
+   * - buffer_ac, gain at the worst input
+     - 74.8 dB
+     - 77.4 dB
+     - 74.8 dB
+   * - modes, out at ready against a normal-mode hold (observe_ready, extracted core)
+     - 0.377 mV
+     - 0.221 mV
+     - 0.322 mV
+   * - modes, out at ready against the sampled input
+     - 1.436 mV
+     - 1.074 mV
+     - 1.834 mV
+   * - supply_step, out against an unstepped copy (extracted core)
+     - 0.029 mV
+     - 0.030 mV
+     - 0.089 mV
 
-Every block keeps working at these corners, and every specification row that the benches print is met. The project's own row observe_ready misses at fast_hot_low and fast_hot_wcs, as it does at fast_hot and slow_hot: out is still 1 to 2 mV off at ready after the test mux closes onto a bus at the other end of the range. The two hold-amplifier budgets miss here as they do at fast_hot and slow_cold (``amp_gain_window`` and ``amp_diode`` in ``signoff/pending``), and nothing else was found. The buffer's gain at fast_hot_low is 73.7 dB at a 0.3 V input, below its 74 dB budget, which the plan sets at slow_cold.
+Every block keeps working at these corners, and every row that the benches print is met, the project's own included. The amplifier's diode resistance is 2.49 kOhm at fast_hot_low, close to the 2.5 kOhm that the plan sets at slow_cold only, and the buffer's gain is 74.8 dB at the hot corners against a 74 dB budget set at slow_cold. At slow_cold_bcs the amp_dc bench prints 2.7 V as the top of the amplifier's high-gain window, because one operating point of its sweep converges on the supply rail; that figure feeds no row, and the gain figures come from the points that converged inside the window.
 
 Buffer resistors at fast_hot_low
 --------------------------------
 
-The operating point of the channel at fast_hot_low prints OSDI warnings that the voltage from the ends of the buffer's rhigh (xpg) and rppd (xzero) resistors to their body terminal exceeds vmax. The kit sets no vmax for either, so the model's default of 9.9e9 V applies, and the warnings come from the first Newton steps of the operating point, which diverge before gmin stepping takes over. A 5 us transient of the channel deck at that corner, run by hand from ``signoff sim crossings/crossings.toml channel --corner fast_hot_low`` with the resistor nodes saved, on the schematic core of commit 2d30d2c (the buffer is the same as now), kept every resistor end within 0 to 2.49 V of the body terminal (vss) and within 0.15 V across each resistor, inside the 2.7 V supply of that corner. No warning was printed during the transient.
+The buffer's rhigh gate resistor is gone with its quasi-floating gate. In the channel bench at fast_hot_low on commit aa7bce8 (``signoff sim crossings/crossings.toml channel --corner fast_hot_low``, with copies of that deck and of the fast_hot modes deck that save both ends of the resistor) the rppd nulling resistor carries at most 0.34 V across it and stays between -0.07 V and 1.19 V from its body terminal, and neither log holds a model warning.

@@ -25,7 +25,19 @@ Buffer recovery from the test bus
    2. A test-mux switch twice as wide (nmos 4 um, pmos 12 um), to shorten that time constant: worse, 1.591 mV at tt, since out lost more charge to the bus at once and rang longer. The switch went back to 2 um and 6 um.
    3. Faster compensation: Cc from about 2.9 pF to 1.9 pF, with the nulling resistor from about 2.1 to 4.2 kOhm to keep the phase margin (pm_load 73.8 and pm_bus 66.5 degrees at tt; the lowest are pm_load 60.8 at slow_cold and pm_bus 60.8 at fast_hot). The row is met at tt (0.197 mV) and slow_cold (0.424 mV) but not at fast_hot (0.917 mV). The remainder is the memory of the quasi-floating gate: pg leaks through its resistor while it is pushed during the edge, and the offset it keeps decays with 0.4 us, about 0.8 mV at out at fast_hot. The held-noise estimate rose from 138.8 to 168.2 uV at tt, a stretch row that was already missed.
 
-   The row stays open at fast_hot with 0.917 mV. A class-AB stage without that memory (a gate refreshed in track, which needs a phase at the buffer, or a floating class-AB control) is the next step.
+   The row stayed open at fast_hot with 0.917 mV, and the review of the signed-off channel found 1.476 mV at slow_hot. Three more attempts replaced the quasi-floating gate. Attempt 4 was measured with ``signoff sim signoff/densh.toml modes`` at fast_hot and slow_hot (extracted core, schematic buffer), against the sampled input as the bench then did. Attempts 5 and 6 used copies of the modes and buffer_ac decks with each candidate buffer, run directly in ngspice with one channel, and compared out at ready with out just before tm closed.
+
+   4. Floating class-AB pair between pg and first, fed with 5 uA by a cascoded source into pg, the gates of the pair held by translinear stacks: 4.24 mV at fast_hot and 3.15 mV at slow_hot. The nmos of the pair pulled pg down without limit while first was low, but only the 5 uA source pulled it back up, about 60 ns for 0.8 V on the load gate, so the load went on sourcing after out had recovered. The same 5 uA into 0.4 pF of load gate put a pole near 11 MHz and cost 15 to 20 degrees (48.9 degrees into 2 pF at fast_hot in a copy of the buffer_ac deck).
+   5. The load as a 10 x mirror of a pmos diode at pg, so that the current the pair draws from pg sets the load current and the diode pulls pg back within a few ns, with a copy of the diode current returned into the mirror diode to balance first. pg no longer lagged, but with 2 um long output devices and Cc of 1.9 to 2.6 pF out still rang with the test bus, 1 to 3 mV at the start of ready at fast_hot and slow_hot. The driver was moderately inverted (0.6 mS at 57 uA), and its gate capacitance on first set the second pole, so with the mux resistance (1.3 to 2.5 kOhm) on out the loop crossed at 8 to 9 MHz with 52 to 61 degrees.
+   6. The test mux at 1 and 3 um, at 3 and 9 um, and with its gates slowed by an RC: the narrow switch left the test bus 2.7 mV short at ready at slow_hot, the wide one rang longer, and the slowed gate closed too late. The switch stays at 2 and 6 um.
+
+   The output devices are now 1 um long, 144 um (driver) and 120 um (load) wide, both weakly inverted, which gives more gm for the current and a quarter of the gate capacitance, and Cc is 1.6 pF. The modes bench now compares out with a copy of the channel in normal mode (design review RJ-4). On commit 676f149 observe_ready reads 0.014 mV at tt, 0.277 mV at slow_cold, 0.098 mV at fast_hot and 0.257 mV at slow_hot (``signoff sim signoff/densh.toml modes`` at each corner, extracted core), with pm_load 67.8 and pm_bus 62.1 degrees at fast_hot, the lowest.
+
+Buffer pair symmetry at a 0.3 V input
+   The first class-AB versions let first rest 10 to 16 mV away from the mirror diode. At a 0.3 V input the pair runs with little drain voltage, and the difference made the two halves respond unequally to the common mode: CMRR fell to 79 dB at slow_cold and 55 to 60 dB at the hot corners, and the offset grew to 2.2 mV (``signoff sim signoff/densh.toml buffer_ac`` and an operating point of the buffer). The driver width is now chosen for the mirror's current density, so first rests within about 5 mV of the mirror voltage and CMRR is 90.5 dB at slow_cold.
+
+Buffer resistors beyond their rated voltage
+   The design review found model warnings for the buffer's rhigh and rppd resistors at ff, 2.7 V and 125 C. The rhigh gate resistor is gone with the quasi-floating gate. The remaining rppd nulling resistor carries at most 0.34 V across it and stays between -0.07 V and 1.19 V from its body in the modes bench at fast_hot and in the channel bench at that crossing (``signoff sim crossings/crossings.toml channel --corner fast_hot_low`` on commit aa7bce8, and copies of both decks that save the two ends), and neither log holds a model warning.
 
 Settling at slow_hot
    At ss, 3.6 V and 125 C the settling bench gave 0.413 mV against 0.5 mV on the schematic. The first hold after the 1.2 V step sat 0.36 mV above the settled hold on the bus itself, not only at out, so the buffer's quasi-floating gate was not the cause. At az opening y was 0.32 mV below the trip point that it reached a period later. The trip point is about 1.1 V under vdd, so the nmos az switch had only about 1.2 V of gate drive at ss and 125 C and closed the amplifier's diode loop through a very high resistance. Each run below is the settling bench at slow_hot on the schematic, changed by hand in a copy of the deck:
@@ -48,11 +60,29 @@ Hold amplifier gain window and diode resistance
 
    Both budgets want the gain device to carry its current with a small overdrive (gm for the diode) and a large gate voltage (room above the trip point), which one pmos device can only give at the expense of the other. A cascode inverter whose nmos and pmos inputs both carry gain, without the tail, puts the trip point near mid-supply and adds the nmos gm to the diode, and is the next step. The rows that these budgets serve (gain error, INL, settling) are met at every corner, and the two budgets stay open.
 
+Hold amplifier on vref
+   The amplifier was rebuilt with its trip point on vref: a pmos pair with y on one gate and vref on the other. Each attempt below was run with the amp_dc bench's deck, and the hold_loop bench's where stated, at the four corners on a scratch copy of the schematic:
+
+   1. Folded cascode with its sinks on vbn: 70 dB in the middle, but the unit of the vbn line (4u/2u at 10 uA) saturates only near 0.3 V at fast_hot, so the gain fell to 47 dB at z = 0.4 V there. The sinks got their own weakly inverted gate line, and the cascode gate became a replica cascode over a replica sink at 70 % of its saturation current, which holds the fold node 0.18 to 0.23 V above vss at every corner. The bias block keeps its ports, since the buffer's bench instantiates it, so both lines are drawn inside the amplifier.
+   2. The same with a tail of 80 uA and fold sinks of 47 uA: the diode met 2.5 kOhm, but the slew current was only 2 I_sink - I_tail, 19 uA, because the side that takes the whole tail can sink no more than its fold current. Slew of 40 uA either way with a fold current at least the tail current leaves 23 uA for each input device, which needs about 110 um of gate and 60 fF at y to reach 1/gm = 2.5 kOhm at slow_cold.
+   3. A fold mirror with a gain of 4, so that both input devices' currents reach z: 1.9 kOhm and 47 uA, but the output current depended on the common sink gate with about 1.2 mS, which turned the local bias lines into a positive feedback loop (a right-half-plane pole near 100 kHz with z lightly loaded) and would have put the noise of the 2.5 uA bias diode at the output.
+
+   The amplifier is now a current-mirror cascode amplifier: each side of the pair (8u/0.45u twice, 15 uA) drives an nmos diode, the vref side is mirrored three times straight to z and the y side through a pmos turn-around of 1 to 6, so the transconductance is three times that of one input device and a common-mode change of any current cancels at z. With 4 pF on z it meets every budget (``signoff sim signoff/densh.toml amp_dc`` and ``hold_loop`` at the four corners on the schematic of 77f72d3): gain 73.9 to 74.7 dB within 0.3 V and 63.1 to 70.4 dB within 0.5 V, 88.0 to 88.9 uA, 14.1 to 15.1 fF, 1.95 kOhm and 90 uA of slew either way at slow_cold, 0.12 to 0.65 mV/V of trip point against vdd, and a phase margin of 61.0 to 66.5 degrees with unity gain at 8.1 to 10.7 MHz (rd closed) and 12.4 to 16.4 MHz (rd open).
+
+Hold loop phase margin with the faster amplifier
+   With three times the old transconductance and nothing but wiring on z while rd is open, the Miller loop crossed unity near 120 MHz, where the nmos mirror poles leave it almost no margin (5 degrees rd open, 49 degrees rd closed, ``hold_loop`` on a scratch copy at tt). Shorter turn-around devices moved the mirror pole but not far enough. A cap_cmim of 4 pF from z to vss brings the crossing to 12 to 16 MHz with rd open; 3 pF gave 56 degrees, too close to the limit.
+
+Held value follows vdd
+   The supply_step bench steps vdd by 100 mV with a 10 ns edge 250 ns into a hold (a rise at slow_cold, a fall elsewhere) and compares out at the end of ready with an unstepped copy of the channel. On the design of e4e8c97 it read 104.2 mV at tt, 100.8 mV at slow_cold, 104.5 mV at fast_hot and 103.6 mV at slow_hot against 0.5 mV (``signoff sim signoff/densh.toml supply_step`` at each corner, extracted core). y moved by 99.7 to 99.9 mV (97.0 mV at slow_cold), because the hold amplifier's trip point is vdd less the gate-source voltage of its pmos gain device, and x - y by a further 4.2 to 5.5 mV from the charge that y's capacitance to vss takes as y moves. The buffer added 0.41 to 1.15 mV of its own, the largest at fast_hot, from the 0.4 us memory of its quasi-floating load gate. With the class-AB pair and the diode mirror in its place the buffer's share (step_buffer_mv) is 0.015 mV at tt, 0.016 mV at slow_cold, 0.084 mV at fast_hot and 0.080 mV at slow_hot on commit 676f149 (same command, extracted core). The amplifier now trips against vref, and az is a single nmos with no n-well or dummy gate held at vdd, so the core moves the held bus by 0.002 to 0.023 mV for the same step on the schematic (``signoff sim signoff/densh.toml supply_step --schematic`` at the four corners) and by 0.008 to 0.015 mV on the extracted core of 77f72d3 (the same bench without ``--schematic``), where y moves by 0.013 to 0.060 mV.
+
 Benches
 -------
 
 Operating point of the channel benches
    Linearity and settling stopped with "timestep too small" in the transient operating point. Every phase is low before the first clock edge, so x, y and the bus had no DC path. The fixture now sets them with ``.ic``, and the first period is a warm-up.
+
+Operating point of a mismatch sample
+   The first mismatch sample at slow_cold reached its operating point only through ngspice's transient fallback, after gmin and source stepping had failed, while the second converged at once (``signoff sim signoff/densh.toml mismatch --corner slow_cold --samples 2``). Its transient solution showed every level shifter resolved and the switches open, but the test bus had no DC path behind the open test mux. Starting it at vref with ``.ic`` in the fixture lets the same sample converge by gmin stepping, with the same latch states.
 
 Operating point of the hold loop
    The loop bench's operating point failed silently and became a transient one, which left z 0.75 V from y and a 16 dB loop gain. x and the open bus have no DC path in hold. Leaks of 10 GOhm from x to the source and from the open bus to vref give one, far above the capacitors' impedance in the band of interest.
@@ -84,6 +114,12 @@ Layout
 z split at the amplifier
    The first core assembly failed LVS with z in three pieces. The z line from the switches stopped under the metal5 hop across y, below the stub from the amplifier's z pin, so the two never touched. The line now runs up to the stub and the hop starts there. The hop's metal4 landing pads also broke M4.d (minimum area) until they were drawn as 0.4 um squares.
 
+Flat extraction stalls on the amplifier
+   The first drawing of the new amplifier passed DRC by cell, but the flat extraction that signoff runs did not finish in 25 minutes. Every Metal2 lead from a source column started at the edge of the active, 0.03 um from the end of the column's own Metal2, and Magic's coupling extraction of those near-touching shapes on the substrate-tied vss net ran without end; with coupling off it took a second. The leads now start 0.5 um inside the columns, which DRC also wanted, and the core extracts in seconds.
+
+Latch-up reach across the cascode row
+   With ties only under the cascodes and in the vss rail over the mirrors, the middle of the 22 um cascode row lay 20.96 um from both, and the project's LU.b measure found four N+ areas beyond 20 um. A third tie row between the cascodes and the mirrors brings the worst to 12.2 um.
+
 Model
 -----
 
@@ -91,7 +127,7 @@ Open-loop drift before smp opens
    The first model let z settle to -A y between az opening and smp opening, so the charge that az leaves on y dropped out of the held value and the model showed no pedestal. On the extracted core z moves only about 20 mV in that half clock, against about 220 mV fully settled, because the open-loop amplifier integrates onto Csh2. The model now keeps z at the trip point when smp opens, and ChargeX takes what z drifted. Its pedestal is then within 11 uV of the extracted channel at every corner.
 
 Input capacitance of the hold amplifier
-   The model bench measures 1.3 to 2.0 pF at y where the plan budgets 30 fF for the amplifier's input. The 0.42 fF that the extraction finds between y and z acts at y as 1 + A times itself. It more than doubles the Cp term of the gain error, to about 0.025 % on the bus at tt, and the gain error rows stay met. The model carries it in Cinput, so model and extraction agree.
+   The model bench measures 1.3 to 2.0 pF at y where the plan budgets 30 fF for the amplifier's input. The 0.42 fF that the extraction finds between y and z acts at y as 1 + A times itself. It more than doubles the Cp term of the gain error, to about 0.025 % on the bus at tt, and the gain error rows stay met. The model carries it in Cinput, so model and extraction agree. On the redrawn core of 77f72d3 the extraction finds 0.33 fF between y and z (0.17 fF of it inside the amplifier, 0.05 fF in the az switch), and with the new gain of 7040 the model bench measures 2.37 pF at tt (``signoff sim signoff/densh.toml model --corner tt``); the bus gain error there is 0.016 %.
 
 Logic
 -----

@@ -354,65 +354,330 @@ proc amp_ntap {x1 y1 x2 y2} {
     rect m1 $x1 $y1 $x2 $y2
 }
 
+# a kit device with its bounding box's west edge at xl and its active's lower edge at yb;
+# returns the device's centre x
+proc amp_place {name generator xl yb w l nf} {
+    set margin [expr {[string match *pmos $generator] ? 0.77 : 0.15}]
+    set xc [expr {$xl + $nf * ($l + 0.38) / 2.0 + $margin}]
+    device $name $generator $xc [expr {$yb + $w / 2.0}] w $w l $l nf $nf viagate 0
+    amp_bar $xc $yb $w $l $nf b
+    amp_bar $xc $yb $w $l $nf t
+    return $xc
+}
+
+# Metal1 bar over the gate pads below (side b) or above (side t) the active from yb to yb + w
+proc amp_bar {xc yb w l nf side {x1 ""} {x2 ""}} {
+    set half [expr {$nf * ($l + 0.38) / 2.0 - 0.19}]
+    if {$x1 eq ""} { set x1 [expr {$xc - $half}] }
+    if {$x2 eq ""} { set x2 [expr {$xc + $half}] }
+    if {$side eq "b"} {
+        rect m1 $x1 [expr {$yb - 0.44}] $x2 [expr {$yb - 0.14}]
+        return [expr {$yb - 0.29}]
+    }
+    rect m1 $x1 [expr {$yb + $w + 0.14}] $x2 [expr {$yb + $w + 0.44}]
+    return [expr {$yb + $w + 0.29}]
+}
+
+# Metal3 track from x1 to x2 at height y
+proc amp_track {x1 x2 y} {
+    rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# Metal2 from a gate bar at ybar to a track at y, with the cuts at both ends
+proc amp_gate {x ybar y} {
+    cut via1 $x $ybar
+    rect m2 [expr {$x - 0.15}] [expr {min($ybar, $y)}] [expr {$x + 0.15}] [expr {max($ybar, $y)}]
+    cut via2 $x $y
+}
+
+# a stack of cuts with 0.4 um pads on every metal it touches, for the minimum areas
+proc amp_stack_pads {x y from to} {
+    for {set level $from} {$level <= $to} {incr level} {
+        rect m$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    stack $x $y $from $to
+}
+
+# Metal4 riser from a track at y1 to a track at y2
+proc amp_riser {x y1 y2} {
+    cut via3 $x $y1
+    cut via3 $x $y2
+    rect m4 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
+}
+
+# Metal2 column extended from a device edge at y to y2, ending on a cut
+proc amp_extend {x y y2 via} {
+    rect m2 [expr {$x - 0.1}] [expr {min($y, $y2)}] [expr {$x + 0.1}] [expr {max($y, $y2)}]
+    cut $via $x $y2
+}
+
+# the amplifier: pmos row on vdd at the bottom with the input pair in its own well at the
+# east end, nmos cascodes above it, nmos mirrors under the vss rail, and the 4 pF load on z
+# over the west of the cell
 proc amp_draw {} {
     load densh_amp
+    set yp 3.2
+    set yb 16.0
+    set ya 55.0
 
-    # supplies
-    rect m1 0 0.2 32.8 1.2
-    subtie 0.5 0.55 32.5 0.85
-    rect nwell 14.5 16.3 32.4 31.6
-    amp_ntap 15.2 30.6 31.7 30.9
-    rect m1 14.8 30.4 32.1 31.1
+    # rails, ties and wells
+    rect m1 0 0.4 59.3 1.4
+    amp_ntap 0.7 0.75 58.6 1.05
+    rect nwell 0 0 59.3 12.9
+    rect m1 60.8 0.4 74.4 1.4
+    amp_ntap 62.5 0.75 73.8 1.05
+    rect nwell 61.8 0 74.5 8.3
+    rect m1 0 56.0 75.5 57.0
+    subtie 0.5 56.35 75.0 56.65
+    rect m1 0.15 13.85 70.0 14.45
+    subtie 0.7 14.0 69.8 14.3
+    rect m1 0.15 38.7 69.5 39.3
+    subtie 0.7 38.85 69.3 39.15
+    rect m2 0.2 14.15 0.4 56.5
+    cut via1 0.3 14.15
+    cut via1 0.3 39.0
+    cut via1 0.3 56.5
 
-    # devices
-    amp_fet xntail sg13_hv_nmos 7.6 4.4 4 2 5
-    amp_fet xncas sg13_hv_nmos 15.45 11.2 4 1 20
-    amp_fet xnin sg13_hv_nmos 31.0 11.2 2 0.5 1
-    amp_fet xpcas sg13_hv_pmos 22.26 23.0 12 1 10
-    amp_fet xpin sg13_hv_pmos 31.0 23.0 8 0.7 1
+    # pmos row, active from yp
+    set p1 [amp_place xsink_gate_src sg13_hv_pmos 2.0 $yp 3 2 1]
+    set p2 [amp_place xsink_gate_cas sg13_hv_pmos 5.92 $yp 3 1 1]
+    set p3 [amp_place xcascode_gate_src sg13_hv_pmos 8.84 $yp 3 2 1]
+    set p4 [amp_place xcascode_gate_cas sg13_hv_pmos 12.76 $yp 3 1 1]
+    set p5 [amp_place xtail sg13_hv_pmos 15.68 $yp 8.5 2 4]
+    set p6 [amp_place xtail_cas sg13_hv_pmos 26.74 $yp 8.5 1 4]
+    set p7 [amp_place xturn sg13_hv_pmos 33.80 $yp 4.5 1 1]
+    set p8 [amp_place xturn_cas sg13_hv_pmos 36.72 $yp 9 1 1]
+    set p9 [amp_place xsource sg13_hv_pmos 39.64 $yp 4.5 1 6]
+    set p10 [amp_place xsource_cas sg13_hv_pmos 49.46 $yp 9 1 6]
 
-    # tail
-    amp_fingers 7.6 4.4 2 5 0.7 via1 7.35 via2
-    amp_lead 31.44 11.2 7.35 via2
-    rect m3 3.88 7.2 31.59 7.5
+    # pmos gates: vbp at 3.65, vbpc at 4.35, turn at 5.05
+    set vbp 3.65
+    set vbpc 4.35
+    set turn 5.05
+    set local 5.75
+    foreach {xc w l nf track} [list $p1 3 2 1 $vbp $p2 3 1 1 $vbpc $p3 3 2 1 $vbp $p4 3 1 1 $vbpc \
+            $p5 8.5 2 4 $vbp $p6 8.5 1 4 $vbpc $p7 4.5 1 1 $turn $p8 9 1 1 $vbpc \
+            $p9 4.5 1 6 $turn $p10 9 1 6 $vbpc] {
+        set bar [amp_bar $xc $yp $w $l $nf b]
+        amp_gate [expr {[amp_column $xc $l $nf 0] + ($l + 0.38) / 2.0}] $bar $track
+    }
+    amp_track 1.65 [expr {$p5 + 0.5}] $vbp
+    amp_track 1.05 [expr {$p10 - 3.2}] $vbpc
+    amp_track [expr {$p7 - 0.2}] [expr {$p9 - 3.2}] $turn
 
-    # nmos cascode, source c below and drain z above
-    amp_fingers 15.45 11.2 1 20 8.25 via2 14.25 via2
-    amp_lead 30.56 11.2 8.25 via2
-    rect m3 1.5 8.1 30.71 8.4
+    # pmos sources on vdd
+    foreach {xc l nf columns} [list $p1 2 1 {0} $p3 2 1 {0} $p5 2 4 {0 2 4} $p7 1 1 {0} $p9 1 6 {0 2 4 6}] {
+        foreach i $columns {
+            amp_lead [amp_column $xc $l $nf $i] [expr {$yp + 0.5}] 0.9 via1
+        }
+    }
 
-    # pmos cascode, source a above and drain z below
-    amp_fingers 22.26 23.0 1 10 29.85 via2 14.25 via2
-    amp_lead 30.46 23.0 29.85 via2
-    amp_lead 31.54 23.0 30.75 via1
-    rect m3 15.21 29.7 30.61 30.0
-    rect m3 2.88 14.1 33.0 14.4
+    # source to cascode nodes at 5.75
+    foreach {xa la na ia xb lb nb ib} [list $p1 2 1 1 $p2 1 1 0  $p3 2 1 1 $p4 1 1 0 \
+            $p5 2 4 1 $p6 1 4 4  $p7 1 1 1 $p8 1 1 0  $p9 1 6 1 $p10 1 6 6] {
+        set x1 [amp_column $xa $la $na $ia]
+        set x2 [amp_column $xb $lb $nb $ib]
+        amp_track [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] $local
+    }
+    foreach {xc l nf columns} [list $p1 2 1 {1} $p2 1 1 {0} $p3 2 1 {1} $p4 1 1 {0} \
+            $p5 2 4 {1 3} $p6 1 4 {0 2 4} $p7 1 1 {1} $p8 1 1 {0} $p9 1 6 {1 3 5} $p10 1 6 {0 2 4 6}] {
+        foreach i $columns {
+            cut via2 [amp_column $xc $l $nf $i] $local
+        }
+    }
 
-    # input y, one Metal1 run between the two gates
-    rect m1 30.85 12.34 31.15 18.86
-    amp_stack 31.0 15.5
+    # turn, sink_gate and cascode_gate on the turn track height, tail at 6.45, z at 11.0
+    cut via2 [amp_column $p8 1 1 1] $turn
+    set sinkgate [amp_column $p2 1 1 1]
+    set cascodegate [amp_column $p4 1 1 1]
+    foreach x [list $sinkgate $cascodegate] {
+        cut via2 $x $turn
+        rect m3 [expr {$x - 0.2}] [expr {$turn - 0.2}] [expr {$x + 0.2}] [expr {$turn + 0.2}]
+    }
+    foreach i {1 3} {
+        cut via2 [amp_column $p6 1 4 $i] 6.45
+    }
+    amp_track [expr {[amp_column $p6 1 4 1] - 0.15}] 61.15 6.45
+    foreach i {1 3 5} {
+        cut via2 [amp_column $p10 1 6 $i] 11.0
+    }
+    amp_track [expr {[amp_column $p10 1 6 1] - 0.15}] 75.5 11.0
 
-    # bias gates out to the west edge
-    rect m1 0.6 6.54 2.0 6.84
-    amp_stack 0.75 6.69
-    rect m1 0.6 13.34 2.5 13.64
-    amp_stack 0.75 13.49
-    rect m1 0.6 16.56 16.0 16.86
-    cut via1 0.75 16.71
-    rect m2 0.6 14.45 0.9 16.86
-    cut via2 0.75 14.6
+    # input pair, y outside and vref inside, in the well on the tail
+    set i1 [amp_place xin_y_1 sg13_hv_pmos 61.8 $yp 4 0.45 2]
+    set i2 [amp_place xin_ref_1 sg13_hv_pmos 65.0 $yp 4 0.45 2]
+    set i3 [amp_place xin_ref_2 sg13_hv_pmos 68.2 $yp 4 0.45 2]
+    set i4 [amp_place xin_y_2 sg13_hv_pmos 71.4 $yp 4 0.45 2]
+    foreach xc [list $i1 $i2 $i3 $i4] {
+        foreach i {0 2} {
+            amp_lead [amp_column $xc 0.45 2 $i] [expr {$yp + 0.5}] 0.9 via1
+        }
+    }
+    amp_extend 61.0 6.45 0.9 via1
+    cut via2 61.0 6.45
+
+    # y: the outer gates' top bars, stretched clear of the columns, on one Metal3 line to the east edge
+    amp_bar $i1 $yp 4 0.45 2 t 61.85
+    amp_bar $i4 $yp 4 0.45 2 t "" 74.65
+    foreach x {62.0 74.5} {
+        amp_stack_pads $x 7.49 1 3
+    }
+    amp_track 61.85 75.5 7.5
+
+    # vref: the inner gates' bottom bars, joined, down to a track at 2.0
+    amp_bar $i2 $yp 4 0.45 2 b "" [expr {$i3 + 0.64}]
+    amp_gate 68.2 2.91 2.0
+    set vref_x 55.3
+    amp_track [expr {$vref_x - 0.15}] 68.35 2.0
+
+    # left on 4.2 and right on 5.2, each up to its own channel track under the cascodes
+    foreach xc [list $i1 $i4] {
+        cut via2 $xc 4.2
+    }
+    amp_track [expr {$i1 - 0.15}] [expr {$i4 + 0.15}] 4.2
+    foreach xc [list $i2 $i3] {
+        cut via2 $xc 5.2
+    }
+    amp_track [expr {$i2 - 0.15}] [expr {$i3 + 0.15}] 5.2
+    amp_riser $i1 4.2 13.2
+    amp_riser 68.2 5.2 13.9
+
+    # nmos cascodes, active from yb, every gate on cascode_gate through one bar
+    set b0 [amp_place xcascode_gate_diode sg13_hv_nmos 1.0 $yb 3 2 1]
+    set b1 [amp_place xleft_cas sg13_hv_nmos 4.28 $yb 22 1.5 6]
+    set b2 [amp_place xcross_cas sg13_hv_nmos 16.46 $yb 22 1.5 3]
+    set b3 [amp_place xright_cas sg13_hv_nmos 23.0 $yb 22 1.5 6]
+    set b4 [amp_place xsink_cas sg13_hv_nmos 35.18 $yb 22 1.5 18]
+    amp_bar $b0 $yb 3 2 1 b [expr {$b0 - 0.75}] [expr {$b4 + 16.73}]
+
+    # drains on 17.0, sources on 37.0
+    set drain 17.0
+    set source 37.0
+    foreach {xc nf} [list $b1 6 $b2 3 $b3 6 $b4 18] {
+        set first [amp_column $xc 1.5 $nf 1]
+        set last [amp_column $xc 1.5 $nf [expr {$nf % 2 ? $nf : $nf - 1}]]
+        amp_track [expr {$first - 0.15}] [expr {$last + 0.15}] $drain
+        set first [amp_column $xc 1.5 $nf 0]
+        set last [amp_column $xc 1.5 $nf [expr {$nf % 2 ? $nf - 1 : $nf}]]
+        amp_track [expr {$first - 0.15}] [expr {$last + 0.15}] $source
+        for {set i 0} {$i <= $nf} {incr i} {
+            cut via2 [amp_column $xc 1.5 $nf $i] [expr {$i % 2 ? $drain : $source}]
+        }
+    }
+    # the left segment reaches on to the riser to the mirror gates
+    amp_track [amp_column $b1 1.5 6 5] 14.35 $drain
+
+    # left, turn and right from the channel tracks into one drain column each
+    amp_track [expr {[amp_column $b1 1.5 6 1] - 0.15}] [expr {$i1 + 0.15}] 13.2
+    amp_extend [amp_column $b1 1.5 6 1] [expr {$yb + 0.5}] 13.2 via2
+    amp_track [expr {[amp_column $b3 1.5 6 1] - 0.15}] 68.35 13.9
+    amp_extend [amp_column $b3 1.5 6 1] [expr {$yb + 0.5}] 13.9 via2
+    cut via3 38.5 $turn
+    rect m4 38.35 $turn 38.65 12.6
+    cut via3 38.5 12.6
+    amp_track [expr {[amp_column $b2 1.5 3 1] - 0.15}] 38.65 12.6
+    amp_extend [amp_column $b2 1.5 3 1] [expr {$yb + 0.5}] 12.6 via2
+
+    # z from the source cascodes up to the sink cascode's drains
+    amp_riser 57.0 11.0 $drain
+
+    # cascode_gate: the diode's drain onto the bar, and the pmos branch in at 15.0
+    set cg [amp_column $b0 2 1 1]
+    amp_extend $cg [expr {$yb + 0.5}] 15.71 via1
+    cut via3 $cascodegate $turn
+    rect m4 [expr {$cascodegate - 0.15}] $turn [expr {$cascodegate + 0.15}] 15.0
+    cut via3 $cascodegate 15.0
+    amp_track [expr {$cg - 0.15}] [expr {$cascodegate + 0.15}] 15.0
+    rect m2 [expr {$cg - 0.1}] 15.0 [expr {$cg + 0.1}] 15.71
+    cut via2 $cg 15.0
+
+    # replica: the diode's source up to the replica sink
+    set rep [amp_column $b0 2 1 0]
+    cut via2 $rep 17.7
+    rect m3 [expr {$rep - 0.2}] 17.5 [expr {$rep + 0.2}] 17.9
+
+    # nmos mirrors under the vss rail, active tops at ya
+    set a0 [amp_place xreplica sg13_hv_nmos 1.0 [expr {$ya - 10.5}] 10.5 1.5 1]
+    set a1 [amp_place xsink_gate_diode sg13_hv_nmos 3.78 [expr {$ya - 7.5}] 7.5 1.5 1]
+    set a2 [amp_place xleft sg13_hv_nmos 6.56 [expr {$ya - 15}] 15 1.5 3]
+    set a3 [amp_place xcross sg13_hv_nmos 13.10 [expr {$ya - 11.25}] 11.25 1.5 2]
+    set a4 [amp_place xright sg13_hv_nmos 17.76 [expr {$ya - 15}] 15 1.5 3]
+    set a5 [amp_place xsink sg13_hv_nmos 24.30 [expr {$ya - 15}] 15 1.5 9]
+
+    # mirror sources up to the rail
+    foreach {xc nf columns} [list $a0 1 {1} $a1 1 {0} $a2 3 {0 2} $a3 2 {0 2} $a4 3 {0 2} $a5 9 {0 2 4 6 8}] {
+        foreach i $columns {
+            amp_lead [amp_column $xc 1.5 $nf $i] [expr {$ya - 0.5}] 56.5 via1
+        }
+    }
+
+    # mirror drains on 41.0, each up from the cascode sources on its own riser
+    set mirror 41.0
+    foreach {xc nf columns x1 x2} [list $a2 3 {1 3} 8.44 12.50 $a4 3 {1 3} 19.64 23.70 \
+            $a5 9 {1 3 5 7 9} 26.18 41.52] {
+        foreach i $columns {
+            cut via2 [amp_column $xc 1.5 $nf $i] $mirror
+        }
+        amp_track $x1 $x2 $mirror
+    }
+    foreach x {11.0 23.35 36.5 40.5} {
+        amp_riser $x $source $mirror
+    }
+    # the cross device is shorter, so its drain meets its riser higher up
+    cut via2 [amp_column $a3 1.5 2 1] 44.5
+    amp_track 14.98 16.75 44.5
+    amp_riser 16.6 $source 44.5
+    cut via2 $rep 45.5
+    rect m3 [expr {$rep - 0.2}] 45.3 [expr {$rep + 0.2}] 45.7
+    amp_riser $rep 17.7 45.5
+
+    # mirror gates on their top bars: sink_gate, left and right
+    amp_bar $a0 [expr {$ya - 10.5}] 10.5 1.5 1 t "" 5.62
+    amp_bar $a2 [expr {$ya - 15}] 15 1.5 3 t "" 16.82
+    amp_bar $a4 [expr {$ya - 15}] 15 1.5 3 t "" 41.18
+    # the diode's drain joins its gate through a Metal2 run over its own gate finger
+    cut via2 [amp_column $a1 1.5 1 1] 48.5
+    rect m3 [expr {$a1 - 0.15}] 48.35 [expr {[amp_column $a1 1.5 1 1] + 0.15}] 48.65
+    cut via2 $a1 48.5
+    rect m2 [expr {$a1 - 0.15}] 48.5 [expr {$a1 + 0.15}] 55.29
+    cut via1 $a1 55.29
+    cut via3 [amp_column $a1 1.5 1 1] 48.5
+    rect m4 [expr {[amp_column $a1 1.5 1 1] - 0.15}] 48.35 [expr {$sinkgate + 0.15}] 48.65
+    cut via3 $sinkgate $turn
+    rect m4 [expr {$sinkgate - 0.15}] $turn [expr {$sinkgate + 0.15}] 48.65
+    foreach {x y} [list 14.2 $drain 29.1 $drain] {
+        cut via3 $x $y
+        rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] 55.29
+        amp_stack_pads $x 55.29 1 4
+    }
+
+    # load on z over the west of the cell: vss plate down to the rail, z plate out to the z line
+    device xcomp cap_cmim 27.4 29.4 w 51.6 l 51.6
+    foreach x {45.0 50.0} {
+        rect m5 [expr {$x - 0.6}] 54.0 [expr {$x + 0.6}] 57.0
+        amp_stack_pads $x 56.5 1 5
+    }
+    rect m6 51.0 10.0 58.2 12.0
+    rect m5 56.6 10.3 58.0 11.7
+    cut via5 57.3 11.0
+    cut via4 57.0 11.0
 
     # pins
-    pin vbn m3 0 6.39 1.1 6.99
-    pin vbnc m3 0 13.19 1.1 13.79
-    pin vbpc m3 0 14.3 1.1 14.9
-    pin vbp m3 0 15.4 1.1 16.0
-    pin z m3 31.6 13.95 33.0 14.55
-    pin y m3 30.85 15.2 33.0 15.8
-    amp_stack 16.7 0.7
-    pin vss m3 16.2 0 17.2 1.0
-    amp_stack 22.5 30.75
-    pin vdd m3 22.0 30.45 23.0 31.8
+    rect m3 0 14.45 1.35 14.75
+    amp_extend 1.2 14.6 4.35 via2
+    cut via2 1.2 14.6
+    rect m3 0 15.55 1.95 15.85
+    amp_extend 1.8 15.7 3.65 via2
+    cut via2 1.8 15.7
+    pin vbpc m3 0 14.45 0.6 14.75
+    pin vbp m3 0 15.55 0.6 15.85
+    pin y m3 74.9 7.35 75.5 7.65
+    pin z m3 74.9 10.85 75.5 11.15
+    amp_stack_pads 74.0 56.5 1 3
+    pin vss m3 73.7 56.2 75.5 56.8
+    amp_stack_pads 0.6 0.9 1 3
+    pin vdd m3 0.3 0.6 0.9 1.2
+    pin vref m3 [expr {$vref_x - 0.15}] 1.85 [expr {$vref_x + 0.15}] 2.15
 }
 
 proc bias_draw {} {
@@ -793,64 +1058,41 @@ proc switches_draw {} {
     rect metal2 13.36 $high 48.88 [expr {$high + 0.6}]
     rect metal2 40.99 $low 69.235 [expr {$low + 0.6}]
 
-    # az halves, each beside its dummy and mirrored about x 96.0 with the phases swapped,
-    # which keeps the az_n and az_p couplings to y equal. the y strap crosses both dummy
-    # gates, so the nmos dummy gets a top gate contact like the pmos dummy's
-    switches_pmos xaz_p sg13_hv_pmos 93.1 $bottom 1 0.45 1
-    switches_pmos xaz_p_dummy sg13_hv_pmos 94.8 $bottom 0.5 0.45 1
-    device xaz_n_dummy sg13_hv_nmos 97.2 [expr {$bottom + 0.25}] w 0.5 l 0.45 nf 1 \
-        topc 1 botc 1 viagate 0 viasrc 0 viadrn 0
-    switches_nmos xaz_n sg13_hv_nmos 98.9 $bottom 1 0.45 1
-    switches_bar 92.895 93.305 14.74
-    switches_bar 94.595 95.005 14.24
-    switches_bar 96.995 97.405 14.24
-    rect nwell 91.915 12.98 95.985 16.3
-    rect hvnsd 92.6 15.23 95.3 15.67
-    rect hvnsc 92.67 15.3 95.23 15.6
-    rect metal1 92.62 15.3 95.28 15.6
+    # az, one nmos at the place of the old nmos half; no n-well and no dummy near y
+    switches_nmos xaz sg13_hv_nmos 98.9 $bottom 0.5 0.45 1
 
-    # gate stems, az_p joined on metal 2 and az_n on metal 1 under it
-    foreach {x foot} {93.1 12.05 94.8 11.45 97.2 12.05 98.9 11.45} {
-        rect metal1 [expr {$x - 0.205}] $bar [expr {$x + 0.205}] 13.46
-        rect metal1 [expr {$x - 0.15}] $foot [expr {$x + 0.15}] $bar
-    }
-    cut via1 93.1 12.2
-    cut via1 97.2 12.2
-    rect metal2 92.95 12.05 98.38 12.35
+    # gate stem down to the az_n line
+    rect metal1 98.695 $bar 99.105 13.46
+    rect metal1 98.75 11.45 99.05 $bar
     switches_bar 94.18 99.05 11.45
     cut via1 94.33 11.6
 
     # vss shield under y and between the z and y lines, tied to the substrate ties
-    foreach {x1 x2} {91.2 92.77 93.43 94.47 95.13 96.87 97.53 98.57} {
-        rect metal1 $x1 12.68 $x2 12.98
-        cut via1 [expr {($x1 + $x2) / 2.0}] 12.83
+    rect metal1 91.2 12.68 98.57 12.98
+    foreach x {92.0 93.9 96.0 98.1} {
+        cut via1 $x 12.83
     }
     rect metal1 91.2 12.0 91.5 12.98
     rect metal2 91.8 12.68 99.36 13.45
-    rect metal2 98.85 12.68 99.36 14.0
     rect metal3 93.8 12.85 94.4 $height
     cut via2 94.1 13.0
 
     # y on one short strap
-    foreach x {93.515 94.385 95.215 96.785 97.615 98.485} {
-        cut via1 $x 13.85
-    }
-    rect metal2 93.365 13.7 98.635 14.0
+    cut via1 98.485 13.85
+    rect metal2 96.05 13.7 98.635 14.0
     cut via2 96.2 13.85
 
-    # z: west strip straight to its line, east strip back under the gates
-    rect metal1 91.85 14.23 92.815 14.53
-    switches_stack 92.0 14.38
-    cut via1 99.315 14.38
-    rect metal2 99.165 14.23 99.9 14.53
-    rect metal2 99.6 10.95 99.9 14.53
+    # z: east strip back under the gate to its line
+    cut via1 99.315 13.85
+    rect metal2 99.165 13.7 99.9 14.0
+    rect metal2 99.6 10.95 99.9 14.0
     cut via1 99.75 11.1
     rect metal1 91.85 10.95 99.9 11.25
     switches_stack 92.0 11.1
 
     # gates from the level shifter outputs
     foreach {net x top} {smp_n 19.33 13.46 smp_p 23.23 13.46 rd_n 44.33 13.46 rd_p 48.23 13.46
-            rst_n 69.33 13.46 az_n 94.33 11.75 az_p 98.23 12.35} {
+            rst_n 69.33 13.46 az_n 94.33 11.75} {
         switches_line $x 11.0 $top
         if {$top > 13} {
             cut via1 $x 13.31
@@ -871,9 +1113,6 @@ proc switches_draw {} {
     rect metal3 46.1 10.2 46.7 18.6
     switches_stack 46.4 10.35
     switches_stack 46.4 18.45
-    rect metal3 92.6 10.2 93.2 15.6
-    switches_stack 92.9 10.35
-    switches_stack 92.9 15.45
 
     # signal lines to the edges
     rect metal3 14.7 0 15.3 14.6
@@ -896,13 +1135,14 @@ proc switches_draw {} {
     }
 }
 
-# floorplan: the array on the east, the amplifier and bias on its west with y in line,
-# the switches under the amplifier, and a channel between them for x and ibias
-set core_switches_x 3.0
+# floorplan: the array on the east, the amplifier on its west with y in line, the bias west
+# of the amplifier, the switches under the amplifier, and a channel between them for x and ibias
+set core_switches_x 9.5
 set core_east [expr {$core_switches_x + 91.2}]
 set core_array_x [expr {$core_east + 66.6}]
 set core_y 62.0
-set core_row [expr {$core_y - 15.5}]
+set core_row [expr {$core_y - 7.5}]
+set core_amp_width 75.5
 set core_switches_y [expr {$core_row - 4.0 - 21.2}]
 
 # place a drawn cell with the lower-left corner of its bounding box at x y
@@ -919,14 +1159,16 @@ proc core_port_down {name x top} {
 }
 
 proc core_draw {} {
-    global core_switches_x core_east core_array_x core_y core_row core_switches_y
+    global core_switches_x core_east core_array_x core_y core_row core_switches_y core_amp_width
     set east $core_east
     set y0 $core_y
+    set ampx [expr {$east - $core_amp_width}]
+    set biasx [expr {$ampx - 24.3}]
 
     load densh_core
     core_place densh_caparray xcaps [expr {$core_array_x - 56.6}] [expr {$y0 - 56.6}]
-    core_place densh_amp xamp [expr {$east - 33.0}] $core_row
-    core_place densh_bias xbias [expr {$east - 53.8}] $core_row
+    core_place densh_amp xamp $ampx $core_row
+    core_place densh_bias xbias $biasx $core_row
     core_place densh_switches xswitches $core_switches_x $core_switches_y
     set top [expr {$core_switches_y + 21.2}]
 
@@ -944,10 +1186,10 @@ proc core_draw {} {
     rect metal3 [expr {$east + 2.6}] $top [expr {$east + 3.2}] [expr {$y0 - 1.05}]
     cut via2 [expr {$east + 2.9}] [expr {$y0 - 1.3}]
 
-    # z: switch and amplifier below y, array above it; the crossing hops over a vss patch on metal5
+    # z: switch below y, amplifier and array above it; the crossing hops over a vss patch on metal5
     set zx [expr {$east + 0.8}]
     rect metal3 [expr {$zx - 0.3}] $top [expr {$zx + 0.3}] [expr {$y0 - 0.95}]
-    rect metal3 [expr {$east - 0.1}] [expr {$y0 - 1.55}] [expr {$zx + 0.3}] [expr {$y0 - 0.95}]
+    rect metal3 [expr {$east - 0.3}] [expr {$y0 + 3.35}] [expr {$zx + 0.3}] [expr {$y0 + 3.65}]
     foreach side {-1 1} {
         set hop [expr {$y0 + $side * 1.25}]
         stack $zx $hop 3 5
@@ -968,49 +1210,63 @@ proc core_draw {} {
     rect metal4 [expr {$core_array_x - 0.3}] 2.7 [expr {$core_array_x + 0.3}] [expr {$y0 - 55.3}]
     cut via3 $core_array_x [expr {$y0 - 55.8}]
 
-    # vss: amplifier rail to the array's west tie band, switches to the array's south band
-    set vss_y [expr {$core_row - 1.0}]
-    set ampvss [expr {$east - 16.3}]
-    rect metal3 [expr {$ampvss - 0.3}] [expr {$vss_y - 0.3}] [expr {$ampvss + 0.3}] [expr {$core_row + 0.5}]
-    cut via2 $ampvss $vss_y
-    rect metal2 [expr {$ampvss - 0.3}] [expr {$vss_y - 0.3}] [expr {$east + 10.8}] [expr {$vss_y + 0.3}]
+    # vss: amplifier rail to the array's west tie band, bias and switches to the array's south band
+    set vss_y [expr {$core_row + 56.5}]
+    rect metal2 [expr {$east - 1.7}] [expr {$vss_y - 0.3}] [expr {$east + 10.8}] [expr {$vss_y + 0.3}]
+    cut via2 [expr {$east - 1.0}] $vss_y
     cut via1 [expr {$east + 10.5}] $vss_y
     set band [expr {$core_array_x - 50.0}]
-    rect metal2 [expr {$core_switches_x + 3.2}] 1.7 [expr {$band + 0.3}] 2.3
+    rect metal2 [expr {$biasx + 2.7}] 1.7 [expr {$band + 0.3}] 2.3
+    rect metal2 [expr {$biasx + 2.85}] 1.7 [expr {$biasx + 3.15}] [expr {$core_row + 0.7}]
+    cut via2 [expr {$biasx + 3.0}] [expr {$core_row + 0.7}]
     rect metal2 [expr {$band - 0.3}] 1.7 [expr {$band + 0.3}] [expr {$y0 - 55.5}]
     cut via1 $band [expr {$y0 - 55.8}]
     cut via2 [expr {$core_switches_x + 3.5}] 2.0
 
     # ibias: from the bias down into the channel and west to the core's edge
-    set ibx [expr {$east - 53.8 + 16.06}]
+    set ibx [expr {$biasx + 16.06}]
     set iby [expr {$core_row - 1.0}]
     rect metal3 [expr {$ibx - 0.3}] [expr {$iby - 0.3}] [expr {$ibx + 0.3}] [expr {$core_row + 0.4}]
     rect metal3 0 [expr {$iby - 0.3}] [expr {$ibx + 0.3}] [expr {$iby + 0.3}]
     pin ibias metal3 0 [expr {$iby - 0.3}] 0.9 [expr {$iby + 0.3}]
 
-    # vdd: amplifier and bias rails joined over the row, down the west edge and east to the switches
-    set rowtop [expr {$core_row + 31.8}]
-    set vdd_y [expr {$rowtop + 1.0}]
-    set biasvdd [expr {$east - 53.8 + 10.5}]
-    set ampvdd [expr {$east - 33.0 + 22.5}]
-    foreach vx [list $biasvdd $ampvdd] {
-        rect metal3 [expr {$vx - 0.3}] [expr {$rowtop - 0.5}] [expr {$vx + 0.3}] [expr {$vdd_y + 0.3}]
-    }
-    rect metal3 0.7 [expr {$vdd_y - 0.3}] [expr {$ampvdd + 0.3}] [expr {$vdd_y + 0.3}]
+    # vdd: bias rail over its top and amplifier rail along its foot to the west edge, down it
+    # and east to the switches
+    set vdd_y [expr {$core_row + 32.8}]
+    set biasvdd [expr {$biasx + 10.5}]
+    rect metal3 [expr {$biasvdd - 0.3}] [expr {$core_row + 31.3}] [expr {$biasvdd + 0.3}] [expr {$vdd_y + 0.3}]
+    rect metal3 0.7 [expr {$vdd_y - 0.3}] [expr {$biasvdd + 0.3}] [expr {$vdd_y + 0.3}]
     cut via3 1.0 $vdd_y
     rect metal4 0.7 9.7 1.3 [expr {$vdd_y + 0.3}]
+    set ampvdd [expr {$ampx + 0.6}]
+    cut via3 $ampvdd [expr {$core_row + 0.9}]
+    rect metal4 0.7 [expr {$core_row + 0.6}] [expr {$ampvdd + 0.15}] [expr {$core_row + 1.2}]
     set switchvdd [expr {$core_switches_x + 26.0}]
     rect metal4 0.7 9.7 [expr {$switchvdd + 0.3}] 10.3
     cut via3 $switchvdd 10.0
 
-    # bias lines to the buffer, up over the bias to the north edge
-    set north [expr {$y0 + 56.6}]
-    set edge [expr {$east - 33.55}]
-    foreach {name height column} {vbp 15.7 -36.0 vbpc 14.6 -38.0 vbn 6.69 -40.0} {
+    # vbp and vbpc across the gap into the amplifier
+    foreach height {14.6 15.7} {
         set py [expr {$core_row + $height}]
-        set px [expr {$east + $column}]
+        rect metal3 [expr {$biasx + 20.0}] [expr {$py - 0.15}] [expr {$ampx + 0.3}] [expr {$py + 0.15}]
+    }
+
+    # vref from its port up to the amplifier's input pair on metal5, over the x line
+    set refx [expr {$core_switches_x + 71.0}]
+    stack $refx 3.0 3 5
+    rect metal4 [expr {$refx - 0.2}] 2.8 [expr {$refx + 0.2}] 3.2
+    rect metal5 [expr {$refx - 0.3}] 2.7 [expr {$refx + 0.3}] [expr {$core_row + 2.3}]
+    stack $refx [expr {$core_row + 2.0}] 3 5
+    rect metal4 [expr {$refx - 0.2}] [expr {$core_row + 1.8}] [expr {$refx + 0.2}] [expr {$core_row + 2.2}]
+
+    # bias lines to the buffer, up through the gap west of the amplifier to the north edge
+    set north [expr {$y0 + 56.6}]
+    set edge [expr {$biasx + 20.25}]
+    foreach {name height column} {vbp 15.7 0.6 vbpc 14.6 1.5 vbn 6.69 2.4} {
+        set py [expr {$core_row + $height}]
+        set px [expr {$biasx + 20.8 + $column}]
         cut via3 $edge $py
-        rect metal4 [expr {$px - 0.3}] [expr {$py - 0.3}] [expr {$edge + 0.3}] [expr {$py + 0.3}]
+        rect metal4 [expr {$edge - 0.3}] [expr {$py - 0.3}] [expr {$px + 0.3}] [expr {$py + 0.3}]
         rect metal4 [expr {$px - 0.3}] [expr {$py - 0.3}] [expr {$px + 0.3}] $north
         pin $name metal4 [expr {$px - 0.3}] [expr {$north - 0.9}] [expr {$px + 0.3}] $north
     }

@@ -2,7 +2,7 @@
 
 .subckt densh_core vin bus vref ibias az smp rst rd vbn vbp vbpc vdd vddl vss
 xswitches vin x y z bus vref az smp rst rd vdd vddl vss densh_switches
-xamp y z vbn vbnc vbp vbpc vdd vss densh_amp
+xamp y z vref vbp vbpc vdd vss densh_amp
 xcaps x y z vss densh_caparray
 xbias ibias vbn vbnc vbp vbpc vdd vss densh_bias
 

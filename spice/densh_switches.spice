@@ -18,15 +18,9 @@ xrd_p x rd_p bus vdd sg13_hv_pmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u
 * rst, resets the bus within a few ns
 xrst bus rst_n vref vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* az, a small transmission gate for a small pedestal
-* the trip point sits about 1.1 V under vdd, so an nmos alone has almost no drive at ss and
-* 125 C and leaves y settling for microseconds; the pmos half carries it there
-xaz_n y az_n z vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xaz_p y az_p z vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* half-size dummies take back the charge that each half leaves on y, each driven by the
-* other half's gate, so it turns on as its own half turns off
-xaz_n_dummy y az_p y vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xaz_p_dummy y az_n y vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* az, one small nmos with 1.8 V of drive at the 0.9 V trip point
+* no pmos half and no dummy: an n-well or a dummy gate held at vdd through the hold would
+* couple supply steps into y, and the charge that az leaves is the same for every input
+xaz y az_n z vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends densh_switches

@@ -44,7 +44,7 @@ vrd rd_logic 0 pwl(0 0 500n 0 501n {vddl} 1000n {vddl} 1001n 0 1500n 0 1501n {vd
 
 * steps of 0.63 pC, about what the bus brings at the ends of the input range
 istep 0 bus pwl(0 0 2000n 0 2001n 6.3u 2100n 6.3u 2101n 0 2600n 0 2601n -6.3u 2800n -6.3u 2801n 0 3300n 0 3301n 6.3u 3400n 6.3u 3401n 0)
-.ic v(xdut.xcore.x)={vref} v(xdut.xcore.y)=1.5 v(bus)={vref}
+.ic v(xdut.xcore.x)={vref} v(xdut.xcore.y)={vref} v(bus)={vref} v(tbus)={vref}
 %(params)s
 .control
 save v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.z) v(vin)

@@ -1,11 +1,13 @@
-asymmetric tanh amplifier of 3000 about a 2 V trip point, 20 fF input, a 2 kOhm diode that sources 200 uA and sinks 300 uA
+asymmetric tanh amplifier of 3000 about a 2 V trip point, 20 fF input, a 2 kOhm diode that sources 200 uA and sinks 300 uA, 30 mV/V against the supply (3 mV up for 0.1 V down)
 vsup_amp vdd_amp 0 3.3
 ramp vdd_amp 0 66k
 vsup_bias vdd_bias 0 3.3
 rbias vdd_bias 0 330k
 
 * z rises by up to 0.8 V above the trip point and falls by up to 1.2 V below it
-bamp z 0 v = v(y) < 2 ? 2 + 0.8 * tanh(3000 * (2 - v(y)) / 0.8) : 2 - 1.2 * tanh(3000 * (v(y) - 2) / 1.2)
+* the trip point follows the supply
+btrip trip 0 v = 2 + 0.03 * (3.3 - v(vdd_amp))
+bamp z 0 v = v(y) < v(trip) ? v(trip) + 0.8 * tanh(3000 * (v(trip) - v(y)) / 0.8) : v(trip) - 1.2 * tanh(3000 * (v(y) - v(trip)) / 1.2)
 cinput y 0 20f
 lservo z hold 1e9
 chold hold 0 1e3

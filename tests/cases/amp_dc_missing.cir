@@ -5,7 +5,9 @@ vsup_bias vdd_bias 0 3.3
 rbias vdd_bias 0 330k
 
 * z rises by up to 0.8 V above the trip point and falls by up to 1.2 V below it
-bamp output 0 v = v(y) < 2 ? 2 + 0.8 * tanh(3000 * (2 - v(y)) / 0.8) : 2 - 1.2 * tanh(3000 * (v(y) - 2) / 1.2)
+* the trip point follows the supply
+btrip trip 0 v = 2 + 0.03 * (3.3 - v(vdd_amp))
+bamp output 0 v = v(y) < v(trip) ? v(trip) + 0.8 * tanh(3000 * (v(trip) - v(y)) / 0.8) : v(trip) - 1.2 * tanh(3000 * (v(y) - v(trip)) / 1.2)
 cinput y 0 20f
 lservo output hold 1e9
 chold hold 0 1e3

@@ -1,11 +1,13 @@
-the same amplifier with its two sides and slew currents swapped
-vsup_amp vdd_amp 0 3.3
+the same amplifier with its two sides and slew currents swapped, on 2.9 V, whose trip point sits 1.5 mV lower on a supply 0.1 V higher
+vsup_amp vdd_amp 0 2.9
 ramp vdd_amp 0 66k
-vsup_bias vdd_bias 0 3.3
+vsup_bias vdd_bias 0 2.9
 rbias vdd_bias 0 330k
 
 * z rises by up to 1.2 V above the trip point and falls by up to 0.8 V below it
-bamp z 0 v = v(y) < 2 ? 2 + 1.2 * tanh(3000 * (2 - v(y)) / 1.2) : 2 - 0.8 * tanh(3000 * (v(y) - 2) / 0.8)
+* the trip point follows the supply
+btrip trip 0 v = 2 - 0.015 * (v(vdd_amp) - 2.9)
+bamp z 0 v = v(y) < v(trip) ? v(trip) + 1.2 * tanh(3000 * (v(trip) - v(y)) / 1.2) : v(trip) - 0.8 * tanh(3000 * (v(y) - v(trip)) / 0.8)
 cinput y 0 20f
 lservo z hold 1e9
 chold hold 0 1e3

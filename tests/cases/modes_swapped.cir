@@ -1,7 +1,13 @@
-observe periods with 0.4 mV and 0.2 mV errors at ready, the mode-change period 0.1 mV, ready high in the first observe period
+observe periods 0.2 mV and 0.4 mV off the normal-mode copy at ready, the mode-change period 0.1 mV, a 0.25 mV pedestal, az opening 1.5 ns apart, ready high in the first observe period
 vvin vin 0 pwl(0 0.9 1.6u 0.9 1.601u 1.5 2.6u 1.5 2.601u 0.3 3.6u 0.3 3.601u 1.5 4.6u 1.5 4.601u 0.3 5.6u 0.3 5.601u 1.5)
-vout out 0 pwl(0 0.9 2.5u 0.9 2.501u 1.5001 3.5u 1.5001 3.501u 0.3 4.5u 0.3 4.501u 1.5004 4.95u 1.5004 4.951u 1.5 5.5u 1.5 5.501u 0.3002 6u 0.3002)
+vout out 0 pwl(0 0.9 2.5u 0.9 2.501u 1.50035 2.95u 1.50035 2.951u 1.5003 3.5u 1.5003 3.501u 0.3 4.5u 0.3 4.501u 1.50045 4.95u 1.50045 4.951u 1.5004 5.5u 1.5004 5.501u 0.30025 5.95u 0.30025 5.951u 0.30065 6u 0.30065)
+vout_ref out_ref 0 pwl(0 0.9 2.5u 0.9 2.501u 1.50025 2.95u 1.50025 2.951u 1.5002 3.5u 1.5002 3.501u 0.3 4.5u 0.3 4.501u 1.50025 4.95u 1.50025 4.951u 1.5003 5.5u 1.5003 5.501u 0.30025 5.95u 0.30025 5.951u 0.30025 6u 0.30025)
 vready ready 0 pwl(0 0 3.9375u 0 3.938u 1.2 4u 1.2 4.001u 0 4.9375u 0 4.938u 1.2 5u 1.2 5.001u 0)
 vtbus tbus 0 0.9
+vvddl vddl 0 1.2
+vaz az 0 pulse(1.2 0 0.439u 1n 1n 0.592u 1u)
+vaz_ref az_ref 0 pulse(1.2 0 0.4375u 1n 1n 0.5935u 1u)
+vrd rd 0 pulse(0 1.2 0.5008u 1n 1n 0.498u 1u)
+vrd_ref rd_ref 0 pulse(0 1.2 0.5u 1n 1n 0.498u 1u)
 .include ../../benches/measure_modes.spice
 .end

@@ -1,12 +1,12 @@
-kT/C of plain RC nodes at 27 C, one for each share and two against the ideal resistor
+kT/C of plain RC nodes at 27 C, one for each share and two against the ideal resistor; the hold copy carries more noise at out than the buffer alone
 vsource_t source_t 0 dc 0 ac 1
 rx source_t x_t 1k
 cx x_t 0 1p
 ry 0 y_t 1k
 cy y_t 0 2p
 vsource_h source_h 0 dc 0 ac 1
-rbus source_h bus_h 1k
-cbus bus_h 0 4p
+rbus source_h out_h 1k
+cbus out_h 0 0.8p
 vheld held 0 dc 0 ac 1
 rheld held out_b 1k
 cout out_b 0 2p

@@ -1,4 +1,4 @@
-hold node absent
+output of the held copy absent
 vsource_t source_t 0 dc 0 ac 1
 rx source_t x_t 1k
 cx x_t 0 1p
