@@ -46,7 +46,7 @@ RUN ?= $(BUILD)/signoff/densh
 RUN_LABEL ?= signoff run signoff/densh.toml
 datasheet-plots:
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
-	python3 tools/plot_datasheet.py $(RUN) doc slow_cold "$(RUN_LABEL)"
+	python3 tools/plot_datasheet.py $(RUN) doc fast_hot "$(RUN_LABEL)"
 
 $(BUILD)/densh_core.schematic.spice: $(CORE_SCHEMATIC)
 	mkdir -p $(BUILD)

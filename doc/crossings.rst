@@ -1,7 +1,7 @@
 Crossing runs
 =============
 
-Each block's shortest bench, the whole channel, the modes bench and the supply step were run once, outside CI, at three corners that the specification's ranges allow beyond the four locked ones (tt, slow_cold, fast_hot and slow_hot). The configuration is ``crossings/crossings.toml``, which adds the corners to ``signoff/densh.toml``. The run is ``make crossings`` of 2026-12-25 on commit 4876545, with the modes bench run again on commit e9f5dc2 (``signoff sim crossings/crossings.toml modes`` at the three corners), whose normal-mode copy starts from the new trip point and which read the same figures. The channel, modes and supply-step benches simulate the extracted core there, and the block benches (switches, amp_dc, hold_loop, buffer_ac) the schematic.
+Each block's shortest bench, the whole channel, the modes bench and the supply step were run once, outside CI, at three corners that the specification's ranges allow beyond the four locked ones (tt, slow_cold, fast_hot and slow_hot). The configuration is ``crossings/crossings.toml``, which adds the corners to ``signoff/densh.toml``. The run is ``make crossings`` of 2026-12-25 on commit 2aef58a. The channel, modes and supply-step benches simulate the extracted core there, and the block benches (switches, amp_dc, hold_loop, buffer_ac) the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -106,10 +106,14 @@ Each block's shortest bench, the whole channel, the modes bench and the supply s
      - 0.029 mV
      - 0.030 mV
      - 0.089 mV
+   * - supply_step, the buffer's share
+     - 0.023 mV
+     - 0.022 mV
+     - 0.026 mV
 
-Every block keeps working at these corners, and every row that the benches print is met, the project's own included. The amplifier's diode resistance is 2.49 kOhm at fast_hot_low, close to the 2.5 kOhm that the plan sets at slow_cold only, and the buffer's gain is 74.8 dB at the hot corners against a 74 dB budget set at slow_cold. At slow_cold_bcs the amp_dc bench prints 2.7 V as the top of the amplifier's high-gain window, because one operating point of its sweep converges on the supply rail; that figure feeds no row, and the gain figures come from the points that converged inside the window.
+Every block keeps working at these corners, and every row that the benches print is met, the project's own included. The amplifier's diode resistance is 2.49 kOhm at fast_hot_low, close to the 2.5 kOhm that the plan sets at slow_cold only, and the buffer's gain is 74.8 dB at the hot corners against a 74 dB budget set at slow_cold. The amp_dc sweep ends 0.6 V above the trip point, at 1.5 V, where the gain is still above 66 dB at all three corners, and every point of it was a DC solution (Design failures, Operating points of the gain sweep). No log of the run holds a transient fallback.
 
 Buffer resistors at fast_hot_low
 --------------------------------
 
-The buffer's rhigh gate resistor is gone with its quasi-floating gate. In the channel bench at fast_hot_low on commit aa7bce8 (``signoff sim crossings/crossings.toml channel --corner fast_hot_low``, with copies of that deck and of the fast_hot modes deck that save both ends of the resistor) the rppd nulling resistor carries at most 0.34 V across it and stays between -0.07 V and 1.19 V from its body terminal, and neither log holds a model warning.
+The buffer's rhigh gate resistor is gone with its quasi-floating gate. Copies of the channel deck of this run at fast_hot_low and of the modes deck of the CI run of 2aef58a at fast_hot were run directly in ngspice with both ends of the rppd nulling resistor saved. It carries at most 0.14 V across it and stays between -0.07 V and 0.84 V from its body terminal, and neither log holds a model warning.

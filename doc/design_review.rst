@@ -24,12 +24,12 @@ Plan review
      - fast_hot, 1.5 V input. With 1.8 pF of Csh2, z moves 0.35 V in hold plus the open-loop drift and leaves the amplifier's high-gain window.
      - serious
      - Csh2 is 12 units (3 pF), which fills the 4 x 4 array and cuts the excursion to 0.23 V. The amplifier budget is 66 dB over trip +/- 0.3 V, az injection at most 2 mV and half a clock from az to smp opening.
-     - Linearity bench at every corner, fast_hot included (rows gain_error and inl). The amp_dc bench sweeps gain against z at each corner (own row amp_gain_window, open at fast_hot).
+     - Linearity bench at every corner, fast_hot included (rows gain_error and inl). The amp_dc bench sweeps gain against z at each corner (own row amp_gain_window, met at every corner since the amplifier trips against vref, RV-7).
    * - DR-3
      - slow_cold, 1.2 V step. With the amplifier as a 27 kOhm diode, 28 mV of the step is left when az opens, and the loop does not remove it.
      - serious
      - Track lasts 406.25 ns. The amplifier may take 60 uA and should be a diode of at most 2.5 kOhm at slow_cold.
-     - Settling bench at every corner with steps up and down (row settling). The diode figure is own row amp_diode, open at 5.3 kOhm while the settling row is met.
+     - Settling bench at every corner with steps up and down (row settling). The diode figure is own row amp_diode, 1.95 kOhm at slow_cold with the amplifier on vref.
    * - DR-4
      - Normal mode, observe asserted while ready is high. If tm followed at once, the 2 pF output would share with the 10 pF test bus while the ADC converts.
      - moderate
@@ -119,7 +119,7 @@ Changes to the plan made during design
    * - PC-4
      - With one tail source and the gain in the pmos input device, the amplifier's trip point sits about 1.1 V below vdd (1.46 V at slow_cold, 2.52 V at fast_hot), not near vref, so the nmos az switch has little gate drive.
      - moderate
-     - The az switch was first kept as an nmos with a half-size dummy. It left y settling for microseconds at ss and 125 C (RV-1 below), and is now a transmission gate with a half-size dummy on each half.
+     - The az switch was first kept as an nmos with a half-size dummy. It left y settling for microseconds at ss and 125 C (RV-1 below), and became a transmission gate with a half-size dummy on each half. Since the trip point moved to vref (RV-6) the nmos alone has 1.8 V of drive, and az is one nmos with no dummy (RJ-3).
      - Channel and settling benches at every corner, slow_hot included.
 
 Review of the first channel
@@ -197,3 +197,71 @@ Review of the plan for the drawn core, the model and the logic
      - moderate
      - The rule bench layout_rules is in ``signoff/densh.toml`` with no corners, and the layout fault has the build ``make layout``.
      - Rows lu_b and wide_space, the fault amplifier_tie_dropped and ``tests/test_layout_rules.py``.
+
+Review of the signed-off channel
+--------------------------------
+
+The channel that first met every row was run as the power-management chip will run it: supply steps, a larger bus parasitic, mode changes against a test bus at the other end of the range, and the signoff notes read run by run. The plan had no row for the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-6
+     - vdd falls by 100 mV with a 10 ns edge 250 ns into a hold of 1.5 V. The held value followed it one for one: 104.2 mV at out at tt, because the hold amplifier's trip point was vdd less the gate-source voltage of its pmos gain device, and y keeps the trip point through the hold while x - y keeps the held charge. Ripple of the chip's converters on the battery would reach the ADC undivided.
+     - serious
+     - The hold amplifier trips against vref: a pmos pair with y on one gate and vref on the other, in a current-mirror cascode amplifier (Design failures, Hold amplifier on vref). The supply_step bench compares out with an unstepped copy of the channel, with the core's and the buffer's shares and the change of x - y beside it; its limit is 0.5 mV, and the plan gives the amplifier's trip point 1.5 mV/V of it.
+     - supply_step bench at every corner on the extracted core (own row supply_step: 0.031 to 0.088 mV), amp_dc bench (own row amp_trip_supply: 0.12 to 0.65 mV/V).
+   * - RV-7
+     - fast_hot. The amplifier kept 66 dB only 0.13 V above its trip point, so with twice the specified bus parasitic z left its high-gain window in hold and the held error at 1.5 V reached -1.46 mV.
+     - serious
+     - The new amplifier has z room on both sides of vref: 66 dB over the trip point +/- 0.3 V and 60 dB over +/- 0.5 V at every corner.
+     - amp_dc bench at every corner (own rows amp_gain_window: 73.9 to 74.7 dB, and amp_gain_wide: 63.1 to 70.4 dB). Each point of its sweep must be a DC solution, or the figures read failed (Design failures, Operating points of the gain sweep).
+   * - RV-8
+     - Observe mode, fast_hot. When tm closed onto a test bus at 0.3 V while out held 1.5 V, the quasi-floating gate of the buffer's load kept a 0.4 us tail past ready (-0.66 mV at its start, +0.84 mV at its end), and added 0.6 mV to the supply step.
+     - serious
+     - The buffer's class-AB output takes its quiescent current from a translinear loop at every instant, with no stored gate charge (Design failures, Buffer recovery from the test bus).
+     - modes bench at every corner (own row observe_ready: 0.016 to 0.279 mV) and the buffer's share of the supply step (step_buffer_mv: 0.021 to 0.026 mV, printed by the supply_step bench).
+   * - RV-9
+     - signoff noted that an operating point of the mismatch bench converged only by ngspice's transient fallback, which could leave a level shifter metastable at the start of a sample.
+     - moderate
+     - The test bus had no DC path behind the open test mux. The channel fixture starts it at vref with ``.ic``, and the sample converges by gmin stepping with the same latch states (Design failures, Operating point of a mismatch sample). The amp_dc bench had the same fallback at slow_cold and was mended as well.
+     - mismatch bench at slow_cold, 30 samples (row mismatch). The CI run of 2aef58a gives no note of a transient fallback.
+   * - RV-10
+     - The noise estimate took the core's noise at the bus and the buffer's noise at its output with a quiet input, and added the two, while the ADC sees the bus noise through the buffer's bandwidth.
+     - moderate (stretch row)
+     - The noise bench takes the noise at out in hold in one analysis, which holds the core's share through the buffer, and prints the core's share, the buffer's own and the noise sampled on x - y each as its own figure. The poly resistors' noise check stays.
+     - noise bench at every corner (stretch row noise, 222 to 290 uV, missed and pending) and its known-answer cases, one of which must fail when the noise at out is below the buffer's own.
+
+Review of the plan for the supply, the buffer and the drawn channel
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RJ-1
+     - An nmos input under a current source also ignores vdd, but puts the trip point one gate-source voltage above vss, about 0.8 V at fast_hot, and leaves z too little room below it for 60 dB; nmos-input versions had already lost gain on the low side.
+     - serious
+     - The trip point is vref, with a pmos input pair and large cascodes, so z has room on both sides; the amplifier may take 100 uA with its fold branches.
+     - amp_dc bench at every corner (own rows amp_gain_window, amp_gain_wide and amp_current: 88.0 to 88.9 uA).
+   * - RJ-3
+     - A trip point with 0.25 mV of supply error and a buffer with 0.25 mV use the whole 0.5 mV, while about 2 fF from y to nodes that follow vdd (the gate of the az switch's nmos dummy, held at vdd through the hold by its level shifter, and the n-wells of a pmos az half) would add 0.2 to 0.26 mV on Csh1.
+     - serious
+     - The shares are 0.15 mV for the trip point (1.5 mV/V), 0.1 mV for coupling into y (at most 1 fF) and 0.25 mV for the buffer. With y at 0.9 V an nmos az switch alone has 1.8 V of drive, so az is one nmos with no dummy and no n-well near y.
+     - supply_step bench at every corner, which prints x - y beside out: x - y moves by at most 0.005 mV and the held bus by 0.008 to 0.062 mV, with y following the amplifier's trip point. In the extraction of the CI run of 2aef58a, y has 25 aF to vdd and to nodes held a fixed voltage from it (vbpc and the source of a turn-around device).
+   * - RJ-4
+     - The modes bench compared out at ready with the input, so the pedestal and the gain error, which do not depend on the mode, counted against a 0.5 mV limit on the recovery.
+     - moderate
+     - observe_ready and mode_change compare out at the start and end of ready with out at the same times in a normal-mode hold of the same input, in a copy of the channel in the same deck, and print the error against the input beside them.
+     - modes bench at every corner (own rows mode_change, observe_ready and mode_ready) and its known-answer, swapped and missing cases, one of which lacks the normal-mode copy and must fail.

@@ -31,13 +31,13 @@ Buffer recovery from the test bus
    5. The load as a 10 x mirror of a pmos diode at pg, so that the current the pair draws from pg sets the load current and the diode pulls pg back within a few ns, with a copy of the diode current returned into the mirror diode to balance first. pg no longer lagged, but with 2 um long output devices and Cc of 1.9 to 2.6 pF out still rang with the test bus, 1 to 3 mV at the start of ready at fast_hot and slow_hot. The driver was moderately inverted (0.6 mS at 57 uA), and its gate capacitance on first set the second pole, so with the mux resistance (1.3 to 2.5 kOhm) on out the loop crossed at 8 to 9 MHz with 52 to 61 degrees.
    6. The test mux at 1 and 3 um, at 3 and 9 um, and with its gates slowed by an RC: the narrow switch left the test bus 2.7 mV short at ready at slow_hot, the wide one rang longer, and the slowed gate closed too late. The switch stays at 2 and 6 um.
 
-   The output devices are now 1 um long, 144 um (driver) and 120 um (load) wide, both weakly inverted, which gives more gm for the current and a quarter of the gate capacitance, and Cc is 1.6 pF. The modes bench now compares out with a copy of the channel in normal mode (design review RJ-4). On commit 676f149 observe_ready reads 0.014 mV at tt, 0.277 mV at slow_cold, 0.098 mV at fast_hot and 0.257 mV at slow_hot (``signoff sim signoff/densh.toml modes`` at each corner, extracted core), with pm_load 67.8 and pm_bus 62.1 degrees at fast_hot, the lowest.
+   The output devices are now 1 um long, 144 um (driver) and 120 um (load) wide, both weakly inverted, which gives more gm for the current and a quarter of the gate capacitance, and Cc is 1.6 pF. The modes bench now compares out with a copy of the channel in normal mode (Design review, RJ-4). In the CI run of 2aef58a observe_ready reads 0.016 mV at tt, 0.277 mV at slow_cold, 0.101 mV at fast_hot and 0.279 mV at slow_hot (extracted core), with pm_load 67.8 and pm_bus 62.1 degrees at fast_hot, the lowest.
 
 Buffer pair symmetry at a 0.3 V input
    The first class-AB versions let first rest 10 to 16 mV away from the mirror diode. At a 0.3 V input the pair runs with little drain voltage, and the difference made the two halves respond unequally to the common mode: CMRR fell to 79 dB at slow_cold and 55 to 60 dB at the hot corners, and the offset grew to 2.2 mV (``signoff sim signoff/densh.toml buffer_ac`` and an operating point of the buffer). The driver width is now chosen for the mirror's current density, so first rests within about 5 mV of the mirror voltage and CMRR is 90.5 dB at slow_cold.
 
 Buffer resistors beyond their rated voltage
-   The design review found model warnings for the buffer's rhigh and rppd resistors at ff, 2.7 V and 125 C. The rhigh gate resistor is gone with the quasi-floating gate. The remaining rppd nulling resistor carries at most 0.34 V across it and stays between -0.07 V and 1.19 V from its body in the modes bench at fast_hot and in the channel bench at that crossing (``signoff sim crossings/crossings.toml channel --corner fast_hot_low`` on commit aa7bce8, and copies of both decks that save the two ends), and neither log holds a model warning.
+   The design review found model warnings for the buffer's rhigh and rppd resistors at ff, 2.7 V and 125 C. The rhigh gate resistor is gone with the quasi-floating gate. The remaining rppd nulling resistor carries at most 0.14 V across it and stays between -0.07 V and 0.84 V from its body in the modes bench at fast_hot and in the channel bench at the crossing fast_hot_low (copies of the decks of the CI run of 2aef58a and of ``make crossings`` on the same commit, run with the two ends saved), and neither log holds a model warning.
 
 Settling at slow_hot
    At ss, 3.6 V and 125 C the settling bench gave 0.413 mV against 0.5 mV on the schematic. The first hold after the 1.2 V step sat 0.36 mV above the settled hold on the bus itself, not only at out, so the buffer's quasi-floating gate was not the cause. At az opening y was 0.32 mV below the trip point that it reached a period later. The trip point is about 1.1 V under vdd, so the nmos az switch had only about 1.2 V of gate drive at ss and 125 C and closed the amplifier's diode loop through a very high resistance. Each run below is the settling bench at slow_hot on the schematic, changed by hand in a copy of the deck:
@@ -58,7 +58,7 @@ Hold amplifier gain window and diode resistance
    2. 4u/0.7u: the gain no longer reached 66 dB at tt, fast_hot or slow_hot, because the larger overdrive leaves the gain device too little drain voltage under the cascode.
    3. 8u/1.4u: the same as the second attempt, and 45 fF of input capacitance.
 
-   Both budgets want the gain device to carry its current with a small overdrive (gm for the diode) and a large gate voltage (room above the trip point), which one pmos device can only give at the expense of the other. A cascode inverter whose nmos and pmos inputs both carry gain, without the tail, puts the trip point near mid-supply and adds the nmos gm to the diode, and is the next step. The rows that these budgets serve (gain error, INL, settling) are met at every corner, and the two budgets stay open.
+   Both budgets want the gain device to carry its current with a small overdrive (gm for the diode) and a large gate voltage (room above the trip point), which one pmos device can only give at the expense of the other. A cascode inverter whose nmos and pmos inputs both carry gain, without the tail, puts the trip point near mid-supply and adds the nmos gm to the diode, and is the next step. The rows that these budgets serve (gain error, INL, settling) were met at every corner, and the two budgets stayed open until the amplifier was rebuilt on vref (next note), which meets both.
 
 Hold amplifier on vref
    The amplifier was rebuilt with its trip point on vref: a pmos pair with y on one gate and vref on the other. Each attempt below was run with the amp_dc bench's deck, and the hold_loop bench's where stated, at the four corners on a scratch copy of the schematic:
@@ -67,13 +67,13 @@ Hold amplifier on vref
    2. The same with a tail of 80 uA and fold sinks of 47 uA: the diode met 2.5 kOhm, but the slew current was only 2 I_sink - I_tail, 19 uA, because the side that takes the whole tail can sink no more than its fold current. Slew of 40 uA either way with a fold current at least the tail current leaves 23 uA for each input device, which needs about 110 um of gate and 60 fF at y to reach 1/gm = 2.5 kOhm at slow_cold.
    3. A fold mirror with a gain of 4, so that both input devices' currents reach z: 1.9 kOhm and 47 uA, but the output current depended on the common sink gate with about 1.2 mS, which turned the local bias lines into a positive feedback loop (a right-half-plane pole near 100 kHz with z lightly loaded) and would have put the noise of the 2.5 uA bias diode at the output.
 
-   The amplifier is now a current-mirror cascode amplifier: each side of the pair (8u/0.45u twice, 15 uA) drives an nmos diode, the vref side is mirrored three times straight to z and the y side through a pmos turn-around of 1 to 6, so the transconductance is three times that of one input device and a common-mode change of any current cancels at z. With 4 pF on z it meets every budget (``signoff sim signoff/densh.toml amp_dc`` and ``hold_loop`` at the four corners on the schematic of 77f72d3): gain 73.9 to 74.7 dB within 0.3 V and 63.1 to 70.4 dB within 0.5 V, 88.0 to 88.9 uA, 14.1 to 15.1 fF, 1.95 kOhm and 90 uA of slew either way at slow_cold, 0.12 to 0.65 mV/V of trip point against vdd, and a phase margin of 61.0 to 66.5 degrees with unity gain at 8.1 to 10.7 MHz (rd closed) and 12.4 to 16.4 MHz (rd open).
+   The amplifier is now a current-mirror cascode amplifier: each side of the pair (8u/0.45u twice, 15 uA) drives an nmos diode, the vref side is mirrored three times straight to z and the y side through a pmos turn-around of 1 to 6, so the transconductance is three times that of one input device and a common-mode change of any current cancels at z. With 4 pF on z it meets every budget (amp_dc and hold_loop benches on the schematic in the CI run of 2aef58a): gain 73.9 to 74.7 dB within 0.3 V and 63.1 to 70.4 dB within 0.5 V, 88.0 to 88.9 uA, 14.1 to 15.1 fF, 1.95 kOhm and 90 uA of slew either way at slow_cold, 0.12 to 0.65 mV/V of trip point against vdd, and a phase margin of 61.0 to 66.5 degrees with unity gain at 8.1 to 10.7 MHz (rd closed) and 12.4 to 16.4 MHz (rd open).
 
 Hold loop phase margin with the faster amplifier
    With three times the old transconductance and nothing but wiring on z while rd is open, the Miller loop crossed unity near 120 MHz, where the nmos mirror poles leave it almost no margin (5 degrees rd open, 49 degrees rd closed, ``hold_loop`` on a scratch copy at tt). Shorter turn-around devices moved the mirror pole but not far enough. A cap_cmim of 4 pF from z to vss brings the crossing to 12 to 16 MHz with rd open; 3 pF gave 56 degrees, too close to the limit.
 
 Held value follows vdd
-   The supply_step bench steps vdd by 100 mV with a 10 ns edge 250 ns into a hold (a rise at slow_cold, a fall elsewhere) and compares out at the end of ready with an unstepped copy of the channel. On the design of e4e8c97 it read 104.2 mV at tt, 100.8 mV at slow_cold, 104.5 mV at fast_hot and 103.6 mV at slow_hot against 0.5 mV (``signoff sim signoff/densh.toml supply_step`` at each corner, extracted core). y moved by 99.7 to 99.9 mV (97.0 mV at slow_cold), because the hold amplifier's trip point is vdd less the gate-source voltage of its pmos gain device, and x - y by a further 4.2 to 5.5 mV from the charge that y's capacitance to vss takes as y moves. The buffer added 0.41 to 1.15 mV of its own, the largest at fast_hot, from the 0.4 us memory of its quasi-floating load gate. With the class-AB pair and the diode mirror in its place the buffer's share (step_buffer_mv) is 0.015 mV at tt, 0.016 mV at slow_cold, 0.084 mV at fast_hot and 0.080 mV at slow_hot on commit 676f149 (same command, extracted core). The amplifier now trips against vref, and az is a single nmos with no n-well or dummy gate held at vdd, so the core moves the held bus by 0.002 to 0.023 mV for the same step on the schematic (``signoff sim signoff/densh.toml supply_step --schematic`` at the four corners) and by 0.008 to 0.015 mV on the extracted core of 77f72d3 (the same bench without ``--schematic``), where y moves by 0.013 to 0.060 mV.
+   The supply_step bench steps vdd by 100 mV with a 10 ns edge 250 ns into a hold (a rise at slow_cold, a fall elsewhere) and compares out at the end of ready with an unstepped copy of the channel. On the design of e4e8c97 it read 104.2 mV at tt, 100.8 mV at slow_cold, 104.5 mV at fast_hot and 103.6 mV at slow_hot against 0.5 mV (``signoff sim signoff/densh.toml supply_step`` at each corner, extracted core). y moved by 99.7 to 99.9 mV (97.0 mV at slow_cold), because the hold amplifier's trip point is vdd less the gate-source voltage of its pmos gain device, and x - y by a further 4.2 to 5.5 mV from the charge that y's capacitance to vss takes as y moves. The buffer added 0.41 to 1.15 mV of its own, the largest at fast_hot, from the 0.4 us memory of its quasi-floating load gate. With the class-AB pair and the diode mirror in its place the buffer's share (step_buffer_mv) is 0.021 mV at tt, 0.022 mV at slow_cold, 0.026 mV at fast_hot and 0.024 mV at slow_hot in the CI run of 2aef58a (extracted core). The amplifier now trips against vref, and az is a single nmos with no n-well or dummy gate held at vdd, so in the same run the held bus moves by 0.008 to 0.062 mV for the same step, y by 0.013 to 0.066 mV with the amplifier's trip point, and x - y by at most 0.005 mV; out moves by 0.031 to 0.088 mV against 0.5 mV.
 
 Benches
 -------
@@ -86,6 +86,9 @@ Operating point of a mismatch sample
 
 Operating point of the hold loop
    The loop bench's operating point failed silently and became a transient one, which left z 0.75 V from y and a 16 dB loop gain. x and the open bus have no DC path in hold. Leaks of 10 GOhm from x to the source and from the open bus to vref give one, far above the capacitors' impedance in the band of interest.
+
+Operating points of the gain sweep
+   At slow_cold every point of the amp_dc sweep from z = 0.97 V upward failed gmin and source stepping, and ngspice's transient fallback put z on the supply rail. Those points were not DC solutions: with the 1e9 H servo the fallback leaves a voltage across the inductor. The gain figures came from the points that converged, the window's top was printed as 2.7 V, and signoff noted the fallback. A scratch copy of the deck showed that the third amplifier copy on its own stepped supply made the joint operating point fail: without it, or without the diode copy, every point converged directly. The trip point against the supply is now read on the amplifier under test with its supply and bias stepped by 0.1 V after the sweep, and the measurement checks that each point leaves no voltage across the servo, or prints the sweep's figures as ``failed`` (known-answer case amp_dc_unsettled). ``signoff sim signoff/densh.toml amp_dc`` at the four corners, on the working tree that became 2aef58a, converged at every point with no gmin-stepping failure in 2 minutes, where slow_cold alone had taken 7; the top of the window is then the sweep's end, 1.5 V, at every corner, and the CI run of 2aef58a notes no transient fallback.
 
 Sequencer outputs stuck low under d_cosim
    d_cosim maps a bracketed node list onto a vector most significant bit first, so the clock was wired to observe and reset was held. The bracket lists were reversed.
@@ -127,7 +130,7 @@ Open-loop drift before smp opens
    The first model let z settle to -A y between az opening and smp opening, so the charge that az leaves on y dropped out of the held value and the model showed no pedestal. On the extracted core z moves only about 20 mV in that half clock, against about 220 mV fully settled, because the open-loop amplifier integrates onto Csh2. The model now keeps z at the trip point when smp opens, and ChargeX takes what z drifted. Its pedestal is then within 11 uV of the extracted channel at every corner.
 
 Input capacitance of the hold amplifier
-   The model bench measures 1.3 to 2.0 pF at y where the plan budgets 30 fF for the amplifier's input. The 0.42 fF that the extraction finds between y and z acts at y as 1 + A times itself. It more than doubles the Cp term of the gain error, to about 0.025 % on the bus at tt, and the gain error rows stay met. The model carries it in Cinput, so model and extraction agree. On the redrawn core of 77f72d3 the extraction finds 0.33 fF between y and z (0.17 fF of it inside the amplifier, 0.05 fF in the az switch), and with the new gain of 7040 the model bench measures 2.37 pF at tt (``signoff sim signoff/densh.toml model --corner tt``); the bus gain error there is 0.016 %.
+   The model bench measures 1.3 to 2.0 pF at y where the plan budgets 30 fF for the amplifier's input. The 0.42 fF that the extraction finds between y and z acts at y as 1 + A times itself. It more than doubles the Cp term of the gain error, to about 0.025 % on the bus at tt, and the gain error rows stay met. The model carries it in Cinput, so model and extraction agree. On the redrawn core the extraction of the CI run of 2aef58a (``build/signoff/densh/netlists/densh_core.spice``) holds 0.33 fF between y and z, and with a gain of 7037 the model bench measures 2.37 pF at y at tt; the bus gain error there is 0.016 %.
 
 Logic
 -----
