@@ -16,6 +16,8 @@ set isnk_s = 1e9
 
 * upward from the trip point, then downward; every point must be a DC solution
 * values pass between analyses in variables, as each analysis starts a plot of its own
+* at a DC solution the servo's inductor carries no voltage; ngspice's transient fallback leaves one
+set dc_gap_s = 1e-6
 set unsettled_s = 0
 set vdd_s = 1e9
 foreach dir -1 1
@@ -27,10 +29,9 @@ foreach dir -1 1
     op
     let zz = 1e9
     let zz = v(z)
-    * at a DC solution the servo's inductor carries no voltage; ngspice's transient fallback leaves one
     let gap = 1e9
     let gap = abs(v(hold) - v(z))
-    if gap gt 1e-6
+    if gap gt ($dc_gap_s)
       let nu = ($unsettled_s) + 1
       set unsettled_s = "$&nu"
       echo "the operating point at offset $&vo is not a DC solution"
@@ -39,7 +40,7 @@ foreach dir -1 1
       let amp = -i(vsup_amp)
       let bias = -i(vsup_bias)
       let vsupply = v(vdd_amp)
-      if gap le 1e-6
+      if gap le ($dc_gap_s)
         set trip_s = "$&zz"
       end
       set amp_s = "$&amp"
@@ -91,7 +92,7 @@ alter vsup_bias dc = vstep
 op
 let zstep = 1e9
 let zstep = v(z)
-if abs(v(hold) - v(z)) gt 1e-6
+if abs(v(hold) - v(z)) gt ($dc_gap_s)
   let zstep = 1e9
   echo "the operating point on the stepped supply is not a DC solution"
 end
@@ -136,7 +137,7 @@ let rdiode_ohm = ($rd_s)
 let source_ua = 1e6 * ($isrc_s)
 let sink_ua = 1e6 * ($isnk_s)
 
-* trip point against the supply, from the copy on the stepped supply
+* trip point against the supply, from the operating point on the stepped supply
 let trip_supply_mv_per_v = 1e9
 if abs($step_s) lt 1e8 & abs($dvdd_s) gt 1e-3
   let trip_supply_mv_per_v = 1000 * abs(($step_s) - ($trip_s)) / abs($dvdd_s)
