@@ -414,7 +414,7 @@ At slow_cold and 2.7 V every one of the 30 fixed-seed mismatch samples keeps its
 
 The power figure counts vdd, vddl and the 10 uA bench current. The sequencer draws another 24.7 uW from the logic supply (flow's power report below), so the channel takes 0.814 mW at tt. The held error in the function and startup rows is mostly the pedestal, the charge that az leaves and the buffer's offset, which is the same for every input (1.36 mV at tt in the model bench). The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis. At tt it adds the noise left on x - y when az opens (133 uV) to the noise at out in hold (209 uV), which holds the core's share through the buffer (121 uV) and the buffer's own (170 uV). The kit's poly resistors make the noise of an ideal resistor: an rppd (the buffer's nulling resistor) and an rhigh resistor into 1 pF each integrate to 0.9995 and 0.9997 of kT/C. The drawn core has zero DRC errors and matches its schematic in LVS, and the project's own rule script finds no N+ area farther than 20 um from a substrate tie (lu_b) and no wide-line space under the rule (wide_space).
 
-The supply step is a fall of 100 mV (a rise at slow_cold) with a 10 ns edge 250 ns into a hold, at held inputs of 1.5 and 0.3 V, with an unstepped copy of the channel beside it. The held bus moves by 0.008 to 0.062 mV, x - y by at most 0.005 mV, and y by 0.013 to 0.066 mV with the amplifier's trip point.
+The supply step is a fall of 100 mV (a rise at slow_cold) with a 10 ns edge 250 ns into a hold, at held inputs of 1.5 and 0.3 V, with an unstepped copy of the channel beside it (supply_step bench, extracted core). The held bus moves by 0.008 to 0.062 mV, x - y by at most 0.005 mV, and y by 0.013 to 0.066 mV with the amplifier's trip point.
 
 The only row not met is the noise stretch row. ``signoff/pending`` lists it beside the drawn output stage and macro, which are not built yet, and the items that signoff cannot judge.
 

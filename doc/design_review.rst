@@ -201,7 +201,7 @@ Review of the plan for the drawn core, the model and the logic
 Review of the signed-off channel
 --------------------------------
 
-The channel that first met every row was run as the power-management chip will run it: supply steps, a larger bus parasitic, mode changes against a test bus at the other end of the range, and the signoff notes read run by run. The plan had no row for the supply.
+The channel that first met every row was run as the power-management chip will run it: supply steps, a larger bus parasitic, mode changes against a test bus at the other end of the range, and the signoff notes read run by run. The plan had no row for the supply. The figures under Covered by in this section and the next come from the CI run of 2aef58a: the supply_step, modes and mismatch benches on the extracted core, the amp_dc and noise benches on the schematic.
 
 .. list-table::
    :header-rows: 1

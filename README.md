@@ -51,7 +51,7 @@ The figures come from `.ci/run` on a clean clone of commit 2aef58a on 2026-12-25
 | flow_violations | 0 | routed | 0 | | | |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | routed, slow and fast Liberty | 17.88 ns, 0.195 ns | | | |
 
-The drawn core passes the kit's DRC with zero errors and matches its schematic in LVS (`signoff/densh_core.toml`, SIGNOFF PASS). The power row counts both supplies and the 10 uA bench current. The routed sequencer adds 24.7 uW at 16 MHz (the flow's power report at the typical library corner), so the channel takes 0.814 mW at tt. The held error of 0.7 to 2.1 mV in the function and startup rows is the pedestal, the az switch's charge and the buffer's offset, which is the same for every input (the model bench puts it at 1.36 mV at tt). The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. The supply step is a 100 mV fall of vdd (a rise at slow_cold) with a 10 ns edge 250 ns into a hold; the buffer's share of it is 0.020 to 0.026 mV. The project's own rows (non-overlap, start-up order, mode changes, the hold amplifier's budgets, the model's per-input held error, the DC-meter routine against the held output, the supply step and the layout rules) are in the datasheet's electrical table. Every row that is not met is listed with its reason in `signoff/pending`, which CI prints. Of the channel's rows only the noise stretch row is missed. The pending list also holds two items where signoff itself falls short (its DRC of wide-line spaces, and the netlist label of the channel rows), the global density of the sequencer's flow, and the drawn output stage and the macro (densh_output and densh_macro, whose limits are locked), which are not built yet.
+The drawn core passes the kit's DRC with zero errors and matches its schematic in LVS (`signoff/densh_core.toml`, SIGNOFF PASS). The power row counts both supplies and the 10 uA bench current. The routed sequencer adds 24.7 uW at 16 MHz (the flow's power report at the typical library corner), so the channel takes 0.814 mW at tt. The held error of 0.7 to 2.1 mV in the function and startup rows is the pedestal, the az switch's charge and the buffer's offset, which is the same for every input (1.36 mV at tt in the model bench, extracted core). The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. The supply step is a 100 mV fall of vdd (a rise at slow_cold) with a 10 ns edge 250 ns into a hold; the buffer's share of it is 0.021 to 0.026 mV (extracted core, same run). The project's own rows (non-overlap, start-up order, mode changes, the hold amplifier's budgets, the model's per-input held error, the DC-meter routine against the held output, the supply step and the layout rules) are in the datasheet's electrical table. Every row that is not met is listed with its reason in `signoff/pending`, which CI prints. Of the channel's rows only the noise stretch row is missed. The pending list also holds two items where signoff itself falls short (its DRC of wide-line spaces, and the netlist label of the channel rows), the global density of the sequencer's flow, and the drawn output stage and the macro (densh_output and densh_macro, whose limits are locked), which are not built yet.
 
 ## The technique
 
